@@ -1,0 +1,39 @@
+reckon-rail line regulation at 10 mA, VIN 3.3 V then 1.6 V
+.param vin_level=3.3 vin_final=1.6 en_level=1.6 t_line=70u t_enable=1u
+.include lib/rail_tb.inc
+.include ../cells/ldo_core.spice
+.include ../cells/reckon_rail.spice
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+
+* 10 mA load, 100 ns edge after start-up
+iload vout 0 pwl(0 0 30u 0 30.1u 10m)
+
+.control
+set num_threads=1
+save v(vout) v(xdut.gate) v(xdut.fb)
+tran 20n 140u
+let high_early = 1e30
+let high = 1e30
+let low_early = 1e30
+let low = 1e30
+let gate_high = 1e30
+let gate_low = 1e30
+meas tran high_early avg v(vout) from=55u to=62u
+meas tran high avg v(vout) from=62u to=69u
+meas tran low_early avg v(vout) from=120u to=130u
+meas tran low avg v(vout) from=130u to=140u
+meas tran gate_high avg v(xdut.gate) from=62u to=69u
+meas tran gate_low avg v(xdut.gate) from=130u to=140u
+if (high < 1e29) & (low < 1e29) & (high_early < 1e29) & (low_early < 1e29) & (gate_high < 1e29) & (gate_low < 1e29) & (abs(high - high_early) < 0.3m) & (abs(low - low_early) < 0.3m)
+  let error_pct = (low - high) / high * 100
+  let vout_33_v = high
+  let vout_16_v = low
+  let gate_33_v = gate_high
+  let gate_16_v = gate_low
+  let driver_vds_16_v = gate_low
+  print error_pct vout_33_v vout_16_v gate_33_v gate_16_v driver_vds_16_v
+else
+  echo line: the output did not settle at one of the two input levels
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+reckon-rail derivative loop gain, broken at the cf plate by Tian's injection, 10 mA through load_sink
+.param iload=10m
+.include lib/open_tb.inc
+.include lib/rail_open.inc
+.include ../cells/ldo_core.spice
+
+* break between the output node (x, which drives cf) and the cf plate (y)
+xdut vin vin_ref gnd_pin vout vout cfp vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+vinj cfp vout dc 0 ac 0
+iinj 0 vout dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op_v = v(vout)
+print vout_op_v
+if abs(v(vout) - 1.2) > 0.06
+  echo loop_cf: the operating point is not regulating
+  quit 1
+end
+alter vinj acmag = 1
+ac dec 40 10 10g
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10 10g
+let vx = ac1.v(vout)
+let vy = ac1.v(cfp)
+let iv = ac2.i(vinj)
+wrdata tian.txt vx vy iv
+.endc
+.end

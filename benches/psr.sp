@@ -1,0 +1,40 @@
+reckon-rail supply rejection at 10 mA, whole input and the reference buffer's supply alone
+.param iload=0
+.include lib/open_tb.inc
+.include lib/rail_open.inc
+.include ../cells/ldo_core.spice
+
+xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+iload vout 0 10m
+
+.control
+set num_threads=1
+op
+let vout_op_v = v(vout)
+print vout_op_v
+if abs(v(vout) - 1.2) > 0.06
+  echo psr: the operating point is not regulating
+  quit 1
+end
+alter vin acmag = 1
+alter vinref acmag = 1
+ac dec 20 10 100meg
+let ripple = 1e30
+let track = 1e30
+meas ac ripple find vm(vout) at=1k
+meas ac track find vm(xdut.gate) at=1k
+alter vin acmag = 0
+alter vinref acmag = 1
+ac dec 20 10 100meg
+let ripple_ref = 1e30
+meas ac ripple_ref find vm(vout) at=1k
+if (ripple < 1e29) & (ripple > 0) & (track < 1e29) & (ripple_ref < 1e29) & (ripple_ref > 0)
+  let psr_1k_db = -20 * log10(ripple)
+  let psr_ref_1k_db = -20 * log10(ripple_ref)
+  let gate_track_1k = track
+  print psr_1k_db psr_ref_1k_db gate_track_1k
+else
+  echo psr: a ripple measurement failed
+end
+.endc
+.end

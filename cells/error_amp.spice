@@ -1,0 +1,68 @@
+.subckt error_amp VIN VSS INN INP GATE VOUT IB EN_VIN
+* bias leg in, 100 nA at tt
+XMB IB IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 300 nA standing tail, long l for supply rejection
+XMT TAIL IB VIN VIN sg13_hv_pmos w=6u l=4u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+
+* input pair, 150 nA each at balance, gm/id 24 at tt; vsg 0.71 V at slow leaves the tail 0.2 V at 1.6 V
+XM1 D1 INN TAIL VIN sg13_hv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+XM2 D2 INP TAIL VIN sg13_hv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+
+* diode loads, 1.5e-8 A/um, vgs 0.54 V at tt; l 8 um to match the long-l sink below
+XM3 D1 D1 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
+XM4 D2 D2 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
+
+* push-pull driver, b = 2: the sink copies the fb side, the source copies the reference side through a pmos pair
+* sink at l 8 um: gds/id 0.02 gives the fb-to-gate gain with the gate down at 0.5 V
+XM6 GATE D2 VSS VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=44.08u pd=44.08u
+XM5 D5 D1 VSS VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=44.08u pd=44.08u
+* pmos mirror at 300 nA, l 4 um for output resistance
+XM7 D5 D5 VIN VIN sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
+XM8 GATE D5 VIN VIN sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
+
+* class-ab tail: the difference of the two input currents, either sign, is fed back into the tail
+* with a loop gain of 0.8, so a full imbalance raises the tail about fivefold
+* copies of the reference-side current (pmos, from the driver mirror) and of the fb-side current (nmos)
+XM9 DA D5 VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM10 DA D2 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
+XM11 DB D1 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
+XM12 DP D2 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
+XM13 DP DP VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM14 DB DP VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rectifying diodes: each conducts only the excess of its pmos copy over its nmos copy
+XM15 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM16 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* boost into the tail, 0.8 of the difference
+XM17 DT DA VSS VSS sg13_hv_nmos w=1.6u l=4u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+XM18 DT DB VSS VSS sg13_hv_nmos w=1.6u l=4u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+XM19 DT DT VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM20 TAIL DT VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* miller compensation to the output, 6 pF: also the direct part of the gate response to a load edge
+XCC GATE CZ cap_cmim w=63.2u l=63.2u
+XRZ CZ VOUT VSS rppd w=1u l=4u b=0 m=1
+
+* power-down: gate to vin, bias and driver off; l 0.5 um since vgs reaches vin
+XMP1 GATE EN_VIN VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 D5 EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4 DP EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5 DT EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimate
+C1 TAIL VSS 5f
+* wire estimate
+C2 D1 VSS 5f
+* wire estimate
+C3 D2 VSS 5f
+* wire estimate
+C4 D5 VSS 5f
+* wire estimate
+C5 GATE VSS 30f
+* wire estimate
+C6 DA VSS 3f
+* wire estimate
+C7 DB VSS 3f
+* wire estimate
+C8 DT VSS 3f
+.ends

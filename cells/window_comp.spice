@@ -1,0 +1,118 @@
+.subckt window_comp VIN VSS VOUT VREF_BUF UV OV ARM IB OK_LO OK_HI
+
+* bias diode
+* four 2u/4u fingers of 25 nA, gm/id 19 at tt and 23 at slow cold, vdsat 89 to 145 mV
+XMBIAS IB IB VIN VIN sg13_hv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+
+* arm buffer on vout
+* minimum inverters, each drives under 30 fF, gates see vout only
+XMARM1N arm_b ARM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMARM1P arm_b ARM VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMARM2N arm_on arm_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMARM2P arm_on arm_b VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* level shifter to vin, no static current
+* nmos at 1.2 V gate drive must win against the pmos at vin 3.3 V and slow cold, so the pmos
+* are long and narrow
+XMSHIFTN1 shift_n arm_on VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSHIFTN2 shift arm_b VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSHIFTP1 shift_n shift VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSHIFTP2 shift shift_n VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* low comparator, alarm_lo high while UV is below VREF_BUF
+* supply switch, vsg is the whole of vin when armed, under 1 mV drop at 50 nA
+XMSWITCHL supply_lo shift_n VIN VIN sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail 50 nA, two fingers of the bias diode, vsd 0.27 V at slow cold against vdsat 89 mV
+XMTAILL tail_lo IB supply_lo VIN sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* input pair in its own well, gm/id 24 at tt and 31 at slow cold for 25 nA each
+* weak inversion keeps vsg at 0.73 V, so the tail has headroom at vin 1.6 V
+XMINLU left_lo UV tail_lo tail_lo sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMINLR first_lo VREF_BUF tail_lo tail_lo sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+* mirror load, gm/id 24 at tt and 18 at fast hot for 25 nA, l 4u for matching
+XMDIOL left_lo left_lo VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMMIRL first_lo left_lo VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* gain stage against a 25 nA pull-up from one bias finger
+* gain device at a quarter of the mirror's gate area, to keep first_lo light
+XMGAINL alarm_lo first_lo VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLOADL alarm_lo IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hysteresis, 1.4 nA always into first_lo and twice that into the diode while alarm_lo is high
+* about 1/19 of a bias finger gives about 2 mV either side at the input at tt
+* switch at minimum width, l 1u because its gate swings to vin
+XMHYSCL first_lo IB supply_lo VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMHYSSL hysteresis_lo IB supply_lo VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
+XMHYSWL hysteresis_lo alarm_lo left_lo VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* first_lo is held low while disarmed, so that arming starts from alarm_lo high and never
+* passes a false in-window pulse
+* clamp at minimum size, it only holds the node
+XMCLAMPL first_lo arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* high comparator, alarm_hi high while OV is above VREF_BUF
+* sizes as in the low comparator
+XMSWITCHH supply_hi shift_n VIN VIN sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTAILH tail_hi IB supply_hi VIN sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMINHR left_hi VREF_BUF tail_hi tail_hi sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMINHO first_hi OV tail_hi tail_hi sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMDIOH left_hi left_hi VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMMIRH first_hi left_hi VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMGAINH alarm_hi first_hi VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLOADH alarm_hi IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHYSCH first_hi IB supply_hi VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMHYSSH hysteresis_hi IB supply_hi VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
+XMHYSWH hysteresis_hi alarm_hi left_hi VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCLAMPH first_hi arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output gates on vout, ok = nor(alarm, arm_b)
+* alarm inputs at l 0.5u pmos and 0.6u nmos because they swing to vin
+* series pmos at twice the nmos width
+XMOKLAN OK_LO alarm_lo VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOKLBN OK_LO arm_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOKLAP stack_lo alarm_lo VOUT VOUT sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOKLBP OK_LO arm_b stack_lo VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOKHAN OK_HI alarm_hi VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOKHBN OK_HI arm_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOKHAP stack_hi alarm_hi VOUT VOUT sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOKHBP OK_HI arm_b stack_hi VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire estimate
+CWIB IB VSS 20f
+* wire estimate
+CWARMB arm_b VSS 10f
+* wire estimate
+CWARMON arm_on VSS 5f
+* wire estimate
+CWSHIFT shift VSS 3f
+* wire estimate
+CWSHIFTN shift_n VSS 10f
+* wire estimate
+CWTAILL tail_lo VSS 3f
+* wire estimate
+CWLEFTL left_lo VSS 3f
+* wire estimate
+CWFIRSTL first_lo VSS 3f
+* wire estimate
+CWHYSL hysteresis_lo VSS 2f
+* wire estimate
+CWALARML alarm_lo VSS 5f
+* wire estimate
+CWSUPPLYL supply_lo VSS 3f
+* wire estimate
+CWTAILH tail_hi VSS 3f
+* wire estimate
+CWLEFTH left_hi VSS 3f
+* wire estimate
+CWFIRSTH first_hi VSS 3f
+* wire estimate
+CWHYSH hysteresis_hi VSS 2f
+* wire estimate
+CWALARMH alarm_hi VSS 5f
+* wire estimate
+CWSUPPLYH supply_hi VSS 3f
+* wire estimate
+CWSTACKL stack_lo VSS 2f
+* wire estimate
+CWSTACKH stack_hi VSS 2f
+* wire estimate
+CWOKLO OK_LO VSS 10f
+* wire estimate
+CWOKHI OK_HI VSS 10f
+.ends window_comp
