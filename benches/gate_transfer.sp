@@ -22,7 +22,7 @@ cenlv en_lv 0 5f
 .control
 set num_threads=1
 save v(gate) v(fb)
-tran 50n 220u
+tran 50n 220u uic
 let fb_low = 1e30
 let fb_high = 1e30
 meas tran fb_low find v(fb) when v(gate)=0.45 rise=1

@@ -1,5 +1,5 @@
 reckon-rail ground current at 10 mA, from the ground pin in a settled transient
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} t_line=1 t_enable=1u
+.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -11,7 +11,7 @@ iload vout 0 pwl(0 0 30u 0 30.1u 10m)
 .control
 set num_threads=1
 save v(vout) i(vgnd) i(vin)
-tran 20n 90u
+tran 20n 90u uic
 let ground_early = 1e30
 let ground = 1e30
 let supply = 1e30

@@ -1,5 +1,5 @@
 reckon-rail line regulation at 10 mA, VIN 3.3 V then 1.6 V
-.param vin_level=3.3 vin_final=1.6 en_level=1.6 t_line=70u t_enable=1u
+.param vin_level=3.3 vin_final=1.6 en_level=3.3 en_final=1.6 t_line=70u t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -11,7 +11,7 @@ iload vout 0 pwl(0 0 30u 0 30.1u 10m)
 .control
 set num_threads=1
 save v(vout) v(xdut.gate) v(xdut.fb)
-tran 20n 140u
+tran 20n 140u uic
 let high_early = 1e30
 let high = 1e30
 let low_early = 1e30

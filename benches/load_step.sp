@@ -1,20 +1,20 @@
 reckon-rail load step 100 uA to 10 mA and back, 100 ns edges
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} t_line=1 t_enable=1u
+.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
 xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
 
-* load through an ammeter: 100 uA after start-up, 10 mA from 50 to 90 us
+* load through an ammeter: 100 uA after start-up, 10 mA from 30 to 60 us
 vload vout load 0
-iload load 0 pwl(0 0 20u 0 20.1u 100u 50u 100u 50.1u 10m 90u 10m 90.1u 100u)
+iload load 0 pwl(0 0 15u 0 15.1u 100u 30u 100u 30.1u 10m 60u 10m 60.1u 100u)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.gate) i(vload) @n.xdut.xcore.xda.xmpo.nsg13_hv_pmos[ids] @n.xdut.xcore.xda.xmno.nsg13_hv_nmos[ids]
-tran 1n 130u 19u
+tran 1n 90u 14u uic
 let vout = v(vout)
 let gate = v(xdut.gate)
 let iload = i(vload)

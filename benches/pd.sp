@@ -1,5 +1,5 @@
 reckon-rail power-down input current, enable low, no load
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} t_line=1 t_enable=1
+.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=1
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -8,7 +8,7 @@ xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 co
 .control
 set num_threads=1
 save v(vout) i(vin)
-tran 100n 200u
+tran 100n 200u uic
 let supply_early = 1e30
 let supply = 1e30
 let level = 1e30

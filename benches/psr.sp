@@ -1,11 +1,10 @@
-reckon-rail supply rejection at 10 mA, whole input and the reference buffer's supply alone
-.param iload=0
+reckon-rail supply rejection at 10 mA through load_sink, whole input and the reference buffer's supply alone
+.param iload=10m
 .include lib/open_tb.inc
 .include lib/rail_open.inc
 .include ../cells/ldo_core.spice
 
 xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
-iload vout 0 10m
 
 .control
 set num_threads=1
@@ -23,18 +22,23 @@ let ripple = 1e30
 let track = 1e30
 meas ac ripple find vm(vout) at=1k
 meas ac track find vm(xdut.gate) at=1k
+if (ripple < 1e29) & (ripple > 0) & (track < 1e29)
+  let psr_1k_db = -20 * log10(ripple)
+  let gate_track_1k = track
+  print psr_1k_db gate_track_1k
+else
+  echo psr: the ripple through the whole input was not measured
+end
 alter vin acmag = 0
 alter vinref acmag = 1
 ac dec 20 10 100meg
 let ripple_ref = 1e30
 meas ac ripple_ref find vm(vout) at=1k
-if (ripple < 1e29) & (ripple > 0) & (track < 1e29) & (ripple_ref < 1e29) & (ripple_ref > 0)
-  let psr_1k_db = -20 * log10(ripple)
+if (ripple_ref < 1e29) & (ripple_ref > 0)
   let psr_ref_1k_db = -20 * log10(ripple_ref)
-  let gate_track_1k = track
-  print psr_1k_db psr_ref_1k_db gate_track_1k
+  print psr_ref_1k_db
 else
-  echo psr: a ripple measurement failed
+  echo psr: the ripple through the reference buffer's supply was not measured
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 reckon-rail output voltage at one load, settled by transient
-.param iload=10m vin_level={vdd} vin_final={vin_level} en_level={vin_level} t_line=1 t_enable=1u
+.param iload=10m vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -11,7 +11,7 @@ iload vout 0 pwl(0 0 30u 0 30.1u {iload})
 .control
 set num_threads=1
 save v(vout) v(xdut.gate)
-tran 20n 80u
+tran 20n 80u uic
 let early = 1e30
 let late = 1e30
 let gate = 1e30

@@ -1,5 +1,5 @@
 reckon-rail start-up from enable with VIN present and a 10 mA load
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} t_line=1 t_enable=2u
+.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -10,9 +10,8 @@ rload vout 0 120
 
 .control
 set num_threads=1
-save v(vout) v(en) v(xdut.gate) v(xdut.en_vin)
-tran 10n 60u
-wrdata su.txt v(vout) v(xdut.gate) v(en) v(xdut.en_vin)
+save v(vout) v(en)
+tran 10n 60u uic
 let enable_at = 1e30
 let final = 1e30
 let final_early = 1e30

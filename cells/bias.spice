@@ -58,6 +58,37 @@ XMSUS KICK_SOURCE EN_VIN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.1
 * 1:1 copy of XMNA
 XMSUD KICK NA VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* static start-up, for a VIN that ramps with EN already high
+* a 2:1 copy of the core (at least 140 nA) holds RUN high against the leaker, which turns XMSI off;
+* with the core at zero the leaker pulls RUN low and XMSI injects into NA
+XMSC RUN PB VIN VIN sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* injector, about 1 uA at tt with RUN low, w and l at the 3.3 V gate rating
+XMSI NA RUN VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* power-down pull-up of RUN, minimum size at the 3.3 V gate rating
+XMSR RUN EN_VIN VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* leaker: twenty 0.5u/100u nmos in series, 10 to 90 nA from 1.6 V cold to 3.3 V (the standing cost of the
+* static start-up); only the last one switches, so that no node of the chain floats in power-down
+XMSL1 RUN VIN LEAK1 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL2 LEAK1 VIN LEAK2 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL3 LEAK2 VIN LEAK3 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL4 LEAK3 VIN LEAK4 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL5 LEAK4 VIN LEAK5 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL6 LEAK5 VIN LEAK6 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL7 LEAK6 VIN LEAK7 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL8 LEAK7 VIN LEAK8 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL9 LEAK8 VIN LEAK9 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL10 LEAK9 VIN LEAK10 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL11 LEAK10 VIN LEAK11 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL12 LEAK11 VIN LEAK12 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL13 LEAK12 VIN LEAK13 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL14 LEAK13 VIN LEAK14 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL15 LEAK14 VIN LEAK15 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL16 LEAK15 VIN LEAK16 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL17 LEAK16 VIN LEAK17 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL18 LEAK17 VIN LEAK18 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL19 LEAK18 VIN LEAK19 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL20 LEAK19 EN_VIN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * bias legs
 * 1:1 copies of XMNA, gm/id 21 at tt; l = 8u keeps the drain-voltage error within 4% at fast
 XMLREF IB_REF NA VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -111,6 +142,8 @@ CPB PB VSS 10f
 CNR NR VSS 5f
 * wire estimate
 CKICK KICK VSS 2f
+* wire estimate
+CRUN RUN VSS 3f
 * wire estimate
 CRAMP RAMP VSS 5f
 * wire estimate

@@ -12,17 +12,22 @@ XM2 D2 INP TAIL VIN sg13_hv_pmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32
 XM3 D1 D1 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
 XM4 D2 D2 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
 
-* push-pull driver, b = 2: the sink copies the fb side, the source copies the reference side through a pmos pair
-* sink at l 8 um: gds/id 0.02 gives the fb-to-gate gain with the gate down at 0.5 V
-XM6 GATE D2 VSS VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=44.08u pd=44.08u
-XM5 D5 D1 VSS VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=44.08u pd=44.08u
-* pmos mirror at 300 nA, l 4 um for output resistance
-XM7 D5 D5 VIN VIN sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
-XM8 GATE D5 VIN VIN sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
+* push-pull driver, b = 3 for the transconductance that the supply rejection at 1 kHz needs:
+* the sink copies the fb side, the source copies the reference side through a pmos pair
+* sink at l 8 um under a cascode; CS stays near 0.15 V, so the gate may go down to 0.35 V
+XM6 CS D2 VSS VSS sg13_hv_nmos w=30u l=8u ng=6 as=10.2p ad=10.2p ps=66.12u pd=66.12u
+XM6C GATE VBC CS VSS sg13_hv_nmos w=30u l=1u ng=6 as=10.2p ad=10.2p ps=66.12u pd=66.12u
+* cascode bias: 100 nA in a 0.5u/20u diode sits about 130 mV above the cascode's vgs at tt
+XMBC VBC IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBD VBC VBC VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM5 D5 D1 VSS VSS sg13_hv_nmos w=30u l=8u ng=6 as=10.2p ad=10.2p ps=66.12u pd=66.12u
+* pmos mirror at 450 nA, l 4 um for output resistance
+XM7 D5 D5 VIN VIN sg13_hv_pmos w=12u l=4u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+XM8 GATE D5 VIN VIN sg13_hv_pmos w=12u l=4u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u
 
 * class-ab tail: the difference of the two input currents, either sign, is fed back into the tail
 * with a loop gain of 0.8, so a full imbalance raises the tail about fivefold
-* copies of the reference-side current (pmos, from the driver mirror) and of the fb-side current (nmos)
+* copies of the reference-side current (pmos, a third of the driver mirror) and of the fb-side current (nmos)
 XM9 DA D5 VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10 DA D2 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
 XM11 DB D1 VSS VSS sg13_hv_nmos w=10u l=8u ng=2 as=3.4p ad=3.4p ps=22.04u pd=22.04u
@@ -38,7 +43,8 @@ XM18 DT DB VSS VSS sg13_hv_nmos w=1.6u l=4u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3
 XM19 DT DT VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM20 TAIL DT VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* miller compensation to the output, 6 pF: also the direct part of the gate response to a load edge
+* miller compensation to the output, 6 pF; it also damps the derivative loop, which broke into a 25 MHz
+* limit cycle at 10 mA when the capacitor was moved to the cascode source
 XCC GATE CZ cap_cmim w=63.2u l=63.2u
 XRZ CZ VOUT VSS rppd w=1u l=4u b=0 m=1
 
@@ -59,6 +65,10 @@ C3 D2 VSS 5f
 C4 D5 VSS 5f
 * wire estimate
 C5 GATE VSS 30f
+* wire estimate
+C9 CS VSS 5f
+* wire estimate
+C10 VBC VSS 3f
 * wire estimate
 C6 DA VSS 3f
 * wire estimate
