@@ -37,6 +37,4 @@ cenlv en_lv 0 5f
 cok_lo ok_lo 0 5f
 cok_hi ok_hi 0 5f
 
-* the bias core is self-biased and its delay latch bistable: start the operating point in the running state
-.nodeset v(xdut.xbias.na)=0.55 v(xdut.xbias.pb)={vdd-0.7} v(xdut.xbias.nr)=0.06 v(xdut.xbias.sense)={vdd}
-.nodeset v(xdut.xbias.done_n)=0 v(xdut.xbias.ramp)=0.18 v(xdut.xbias.kick)=0
+

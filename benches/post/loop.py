@@ -3,10 +3,24 @@
 
 import os
 import sys
+
+import numpy as np
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, gain_at, phase_margin, read_wrdata, tian_loop_gain  # noqa: E402
+
+
+def inner(frequency, gain):
+    """An inner loop that should stay below unity: its peak, and its margin only if it crosses."""
+    peak = int(np.argmax(np.abs(gain)))
+    print(f"peak_db = {20 * np.log10(np.abs(gain[peak])):.2f}")
+    print(f"peak_khz = {frequency[peak] / 1e3:.4g}")
+    if np.abs(gain[peak]) >= 1:
+        crossings = np.abs(gain) >= 1
+        first = int(np.argmax(crossings))
+        margin, _ = phase_margin(frequency[first:], gain[first:]) if first > 0 else phase_margin(frequency, gain)
+        print(f"pm_deg = {margin:.2f}")
 
 
 def main():
@@ -14,6 +28,9 @@ def main():
     try:
         frequency, (vx, vy, iv) = read_wrdata(folder / "tian.txt", ["vx", "vy", "iv"])
         gain = tian_loop_gain(vx, vy, iv)
+        if "--inner" in sys.argv[1:]:
+            inner(frequency, gain)
+            return
         margin, crossover = phase_margin(frequency, gain)
         print(f"pm_deg = {margin:.2f}")
         print(f"crossover_khz = {crossover / 1e3:.4g}")

@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from
+the schematic at the typical corner unless an entry says otherwise. Entries marked as attempts belong to
+a row that is still unmet and are kept as the record of what was tried.
+
+Derivative amplifier
+--------------------
+
+Relay oscillation at high gain
+   Symptom: with an output mirror ratio of 10 behind the dead zone, the output broke into a 25 MHz limit
+   cycle of 2 V on the gate as soon as the load reached 10 mA. Cause: both halves sit in a dead zone and
+   fire in turn, and the loop around the pass device crosses far above the mirrors' poles at 50 mS of
+   pass transconductance. Fix: output ratio 3 and 6 pF of direct Miller capacitance, which give the gate
+   an undelayed share of every output step.
+
+Idle-biased outputs lost regulation
+   Symptom: with the dead zone narrowed so that both outputs idle at about 150 nA, the undershoot fell to
+   150 mV but VOUT settled at 0.85 V at 10 mA. Cause: the idle currents of the two halves differ with the
+   gate voltage (short-channel output devices), and the difference exceeds what the error amplifier can
+   source. Fix: the dead zone was kept, so both outputs idle at leakage.
+
+Dead zone eaten by drain-induced barrier lowering
+   Symptom: during start-up the rising half sourced 420 nA into the gate at a slope of 20 mV/us, well
+   below its nominal threshold, and start-up took over 50 us. Cause: at L = 0.5 um the input mirror's
+   output copy, at 1.9 V of drain voltage, carries about 1.5 times its diode's current. Fix: the
+   subtraction sources were raised from four to five times the idle (1 uA against 400 nA), and the
+   error amplifier was made class AB (below).
+
+Undershoot above the limit (attempts)
+   The undershoot row is unmet at about 214 mV. Its cause is the input: each half's input is a diode at
+   200 nA whose impedance (about 180 kOhm) is far above that of Cf at the edge's frequencies, so the
+   input follows VOUT as a voltage and the output current grows only as exp(dV/nUT). VOUT must fall by
+   about 100 mV before the derivative current flows in full. A bench-only check with an ideal current
+   amplifier of gain k on Cf gave 61 mV at k Cf = 60 pF and 154 mV at 20 pF, so the charge budget itself
+   is sound. Attempts, each run at tt on the core with ideal bias currents:
+
+   1. Output ratio 10 behind the dead zone: relay oscillation (above).
+   2. Outputs idling at 150 nA: 150 mV, but regulation lost at 10 mA (above).
+   3. Sweeps of the output ratio (1 to 20), the mirror length (0.5 to 1 um), Cf (0.75 to 6 pF), the
+      Miller capacitor (1 to 9 pF), the input idle current (100 to 400 nA) and the dead-zone width: the
+      best stable point was 205 mV, kept in the cell as 214 mV on the whole circuit.
+
+   A low-impedance input stage (a flipped voltage follower or a regulated diode) that does not cost its
+   bias current all the time is the next step.
+
+Error amplifier
+---------------
+
+Start-up slew-limited by the derivative amplifier
+   Symptom: VOUT rose at 20 mV/us and had not settled 60 us after enable. Cause: the class-A driver could
+   sink only 600 nA, against the Miller capacitor and the rising half of the derivative amplifier.
+   Fix: an adaptive tail that feeds back 0.8 of the difference of the two input currents, so a full
+   imbalance raises the tail about fivefold; start-up now takes about 10 us.
+
+Supply rejection at the limit
+   Symptom: psr_1k_db read 40.0 dB. Cause: the Miller capacitor ties the gate to the quiet output at 1 kHz,
+   so the gate can follow VIN only through the loop, which needs a ripple at FB of
+   2 pi f Cc vin / Gm. Moving the capacitor to the cascode source (indirect compensation) gave 59 dB but
+   let the derivative loop break into a limit cycle at 10 mA, even with 2 or 3 pF left on the gate. Fix:
+   the capacitor stays on the gate and the driver's mirror ratio was raised from 2 to 3, which gave 43 dB.
+
+Bias
+----
+
+No start with EN tied high
+   Symptom: with EN tied to VIN through 10 kOhm and VIN ramped in 50 us, the core stayed at zero and
+   drew 0.2 nA. Cause: the kick fires only on a rising EN, because its node is precharged only while EN is
+   low. The same zero state let the operating points of the ac benches settle with the LDO off. Fix: a
+   static start-up. A 2:1 copy of the core holds a node high against a leaker of about 40 nA, and while
+   the core is at zero the leaker turns on an injector into the NMOS gate line.
+
+Floating leaker nodes
+   Symptom: the operating point in power-down failed with "timestep too small" on the leaker's chain.
+   Cause: with every device of the 20-device chain switched by EN_VIN, all 19 inner nodes floated in
+   power-down. Fix: only the last device switches; the others have their gates on VIN.
+
+Benches and tools
+-----------------
+
+Ground pin bypassed
+   Symptom: iq printed a ground current of 0 uA. Cause: ngspice treats a node called GND as the global
+   ground, inside subcircuits too, so the ammeter in the ground pin carried nothing. Fix: the ground port
+   and net of every cell is VSS.
+
+Operating points of the power-down state
+   Symptom: transient benches failed at their initial time point with "timestep too small". Cause: in
+   power-down many nodes are held only by off devices. Fix: every transient bench starts from an unpowered
+   circuit (uic), ramps VIN in 2 us and raises EN later, as on a board.
+
+Operating points of the ac benches
+   Symptom: loop and psr settled at VOUT = 1.9 V. Cause: Newton iteration gave up before converging and
+   gmin stepping then found a state with the bias starved. Fix: the static start-up above and
+   itl1=10000, and each ac bench stops if its operating point does not regulate.
+
+Line test enable
+   Symptom: VOUT read 1.68 V at VIN 3.3 V. Cause: EN was held at 1.6 V, which is at the EN buffer's
+   threshold at 3.3 V. Fix: EN follows VIN in the line test.
