@@ -1,5 +1,5 @@
 reckon-rail ground current at 10 mA, from the ground pin in a settled transient
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
+.param vin_level={vdd} vin_mid={vin_level} vin_final={vin_level} t_line=1 t_line2=2 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice

@@ -1,5 +1,5 @@
 reckon-rail power-down input current, enable low, no load
-.param vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=1
+.param vin_level={vdd} vin_mid={vin_level} vin_final={vin_level} t_line=1 t_line2=2 t_enable=0.5
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -8,14 +8,15 @@ xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 co
 .control
 set num_threads=1
 save v(vout) i(vin)
-tran 100n 200u uic
+tran 1u 3m uic
 let supply_early = 1e30
 let supply = 1e30
 let level = 1e30
-meas tran supply_early avg i(vin) from=150u to=175u
-meas tran supply avg i(vin) from=175u to=200u
-meas tran level avg v(vout) from=175u to=200u
-if (supply < 1e29) & (supply_early < 1e29) & (abs(supply - supply_early) < 1n)
+meas tran supply_early avg i(vin) from=2.5m to=2.75m
+meas tran supply avg i(vin) from=2.75m to=3m
+meas tran level avg v(vout) from=2.75m to=3m
+* the output charges through pass leakage with a time constant of about 300 us
+if (supply < 1e29) & (supply_early < 1e29) & (abs(supply - supply_early) < 0.01 * abs(supply) + 0.1n)
   let iin_na = -supply * 1e9
   let vout_off_v = level
   print iin_na vout_off_v

@@ -1,5 +1,5 @@
 reckon-rail output voltage at one load, settled by transient
-.param iload=10m vin_level={vdd} vin_final={vin_level} en_level={vin_level} en_final={en_level} t_line=1 t_enable=5u
+.param iload=10m vin_level={vdd} vin_mid={vin_level} vin_final={vin_level} t_line=1 t_line2=2 t_enable=5u
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
@@ -18,7 +18,7 @@ let gate = 1e30
 meas tran early avg v(vout) from=60u to=70u
 meas tran late avg v(vout) from=70u to=80u
 meas tran gate avg v(xdut.gate) from=70u to=80u
-if (early < 1e29) & (late < 1e29) & (gate < 1e29) & (abs(late - early) < 0.5m)
+if (early < 1e29) & (late > 0.5) & (late < 1e29) & (gate < 1e29) & (abs(late - early) < 0.5m)
   let vout_v = late
   let gate_v = gate
   print vout_v gate_v

@@ -169,3 +169,38 @@ def test_loop_script_fails_without_data(tmp_path):
     assert run_loop_script(tmp_path).returncode != 0
     (tmp_path / "tian.txt").write_text("frequency vx vx vy vy iv iv\n")
     assert run_loop_script(tmp_path).returncode != 0
+
+
+def run_inner(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches/post/loop.py"), "--inner"], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def write_tian(folder, frequency, gain):
+    vx, vy, iv = injection_runs(gain, 1.0, 1e9)
+    write_wrdata(folder / "tian.txt", frequency, {"vx": vx, "vy": vy, "iv": iv})
+
+
+def test_inner_loop_peak_below_unity(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    s = 1j * frequency
+    gain = 0.03 * (s / 1e5) / (1 + s / 1e5) / (1 + s / 1e7)
+    write_tian(tmp_path, frequency, gain)
+    done = run_inner(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["peak_db"]) == pytest.approx(20 * np.log10(np.max(np.abs(gain))), abs=0.05)
+    assert -32 < float(figures["peak_db"]) < -29
+    assert "pm_deg" not in figures
+
+
+def test_inner_loop_that_crosses_reports_its_margin(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    s = 1j * frequency
+    gain = 30 * (s / 1e5) / (1 + s / 1e5) / (1 + s / 1e7)
+    write_tian(tmp_path, frequency, gain)
+    done = run_inner(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["peak_db"]) > 20
+    assert 60 < float(figures["pm_deg"]) < 120

@@ -1,13 +1,13 @@
-* input supply: ramps up in 2 us from an unpowered start, steps at t_line for the line test
-vin vin 0 pwl(0 0 2u {vin_level} {t_line} {vin_level} {t_line+20u} {vin_final})
+* input supply: ramps up in 2 us from an unpowered start; the line test steps it twice, at t_line and t_line2
+vin vin 0 pwl(0 0 2u {vin_level} {t_line} {vin_level} {t_line+20u} {vin_mid} {t_line2} {vin_mid} {t_line2+20u} {vin_final})
 vgnd gnd_pin 0 0
 
 * reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
 
-* enable through 10 kohm, 100 ns edge, following the input in the line test
-ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100n} {en_level} {t_line} {en_level} {t_line+20u} {en_final})
+* enable through 10 kohm, 100 ns edge, at the input's level
+ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100n} {vin_level} {t_line} {vin_level} {t_line+20u} {vin_mid} {t_line2} {vin_mid} {t_line2+20u} {vin_final})
 ren en_src en 10k
 
 * self-test inputs held low through 1 kohm
