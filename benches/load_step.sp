@@ -5,16 +5,16 @@ reckon-rail load step 100 uA to 10 mA and back, 100 ns edges
 .include ../cells/reckon_rail.spice
 xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
 
-* load through an ammeter: 100 uA after start-up, 10 mA from 30 to 60 us
+* load through an ammeter: 100 uA after start-up, 10 mA from 40 to 70 us
 vload vout load 0
-iload load 0 pwl(0 0 15u 0 15.1u 100u 30u 100u 30.1u 10m 60u 10m 60.1u 100u)
+iload load 0 pwl(0 0 10u 0 10.1u 100u 40u 100u 40.1u 10m 70u 10m 70.1u 100u)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.gate) i(vload) @n.xdut.xcore.xda.xmpo.nsg13_hv_pmos[ids] @n.xdut.xcore.xda.xmno.nsg13_hv_nmos[ids]
-tran 1n 90u 14u uic
+tran 1n 100u 25u uic
 let vout = v(vout)
 let gate = v(xdut.gate)
 let iload = i(vload)
