@@ -1,5 +1,5 @@
 reckon-rail supply rejection at 10 mA through load_sink, whole input and the reference buffer's supply alone
-.param iload=10m
+.param iload=10m vin_level={vdd}
 .include lib/open_tb.inc
 .include lib/rail_open.inc
 .include ../cells/ldo_core.spice
@@ -8,9 +8,9 @@ xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 co
 
 .control
 set num_threads=1
-* the operating point is found by a 100 us transient from an unpowered start, as on a board; the
-* self-biased core and the latches then settle in their running states
-optran 0 0 0 100n 100u 0
+* where newton iteration fails, the operating point is found by a 100 us transient from an unpowered
+* start, as on a board; the self-biased core and the latches then settle in their running states
+optran 1 1 1 100n 100u 0
 op
 let vout_op_v = v(vout)
 print vout_op_v

@@ -1,6 +1,6 @@
 * input supplies, the reference's own for the supply-rejection split
-vin vin 0 dc {vdd} ac 0
-vinref vin_ref 0 dc {vdd} ac 0
+vin vin 0 dc {vin_level} ac 0
+vinref vin_ref 0 dc {vin_level} ac 0
 vgnd gnd_pin 0 0
 
 * reference source through 10 kohm
@@ -8,7 +8,7 @@ vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
 
 * enable held high through 10 kohm
-ven en_src 0 {vdd}
+ven en_src 0 {vin_level}
 ren en_src en 10k
 
 * load_sink enabled at the code for iload, driven at VOUT levels through 1 kohm
