@@ -58,57 +58,56 @@ XMSUS KICK_SOURCE EN_VIN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.1
 * 1:1 copy of XMNA
 XMSUD KICK NA VSS VSS sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* static start-up, for a VIN that ramps with EN already high
-* a 2:1 copy of the core (at least 140 nA) holds RUN high against the leaker, which turns XMSI off;
-* with the core at zero the leaker pulls RUN low and XMSI injects into NA
-XMSC RUN PB VIN VIN sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* injector, about 1 uA at tt with RUN low, w and l at the 3.3 V gate rating
-XMSI NA RUN VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* power-down pull-up of RUN, minimum size at the 3.3 V gate rating
-XMSR RUN EN_VIN VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL1 RUN VIN LEAK1 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL2 LEAK1 VIN LEAK2 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL3 LEAK2 VIN LEAK3 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL4 LEAK3 VIN LEAK4 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL5 LEAK4 VIN LEAK5 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL6 LEAK5 VIN LEAK6 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL7 LEAK6 VIN LEAK7 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL8 LEAK7 VIN LEAK8 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL9 LEAK8 VIN LEAK9 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL10 LEAK9 VIN LEAK10 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL11 LEAK10 VIN LEAK11 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL12 LEAK11 VIN LEAK12 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL13 LEAK12 VIN LEAK13 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL14 LEAK13 VIN LEAK14 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL15 LEAK14 VIN LEAK15 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL16 LEAK15 VIN LEAK16 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL17 LEAK16 VIN LEAK17 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL18 LEAK17 VIN LEAK18 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL19 LEAK18 VIN LEAK19 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL20 LEAK19 VIN LEAK20 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL21 LEAK20 VIN LEAK21 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL22 LEAK21 VIN LEAK22 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL23 LEAK22 VIN LEAK23 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL24 LEAK23 VIN LEAK24 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL25 LEAK24 VIN LEAK25 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL26 LEAK25 VIN LEAK26 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL27 LEAK26 VIN LEAK27 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL28 LEAK27 VIN LEAK28 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL29 LEAK28 VIN LEAK29 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL30 LEAK29 VIN LEAK30 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL31 LEAK30 VIN LEAK31 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL32 LEAK31 VIN LEAK32 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL33 LEAK32 VIN LEAK33 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL34 LEAK33 VIN LEAK34 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL35 LEAK34 VIN LEAK35 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL36 LEAK35 VIN LEAK36 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL37 LEAK36 VIN LEAK37 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL38 LEAK37 VIN LEAK38 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL39 LEAK38 VIN LEAK39 VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL40 LEAK39 EN_VIN VSS VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* leaker: forty 0.5u/50u nmos in series, 10 to 90 nA from 1.6 V cold to 3.3 V (the standing cost of the
-* static start-up); only the last one switches, so that no node of the chain floats in power-down.
-* l stays at 50 um: a chain of 100 um devices stalled the transient at the enable edge
+* static start-up, for a VIN that ramps with EN already high and for the leakage-held low state at
+* fast and hot: a 2:1 nmos copy of the core (at least 140 nA) holds DET low against the leaker, which
+* keeps XMSI off; with the core's nmos side starved the leaker pulls DET high and XMSI pulls PB down
+XMSC DET NA VSS VSS sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+* injector, sized as the kick
+XMSI PB DET VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* power-down pull-down of DET, minimum size at the 3.3 V gate rating
+XMSR DET EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* leaker: forty 0.5u/50u pmos in series, the standing cost of the static start-up; only the first one
+* switches, so that no node of the chain floats in power-down
+XMSL1 LEAK1 EN_N VIN VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL2 LEAK2 VSS LEAK1 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL3 LEAK3 VSS LEAK2 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL4 LEAK4 VSS LEAK3 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL5 LEAK5 VSS LEAK4 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL6 LEAK6 VSS LEAK5 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL7 LEAK7 VSS LEAK6 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL8 LEAK8 VSS LEAK7 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL9 LEAK9 VSS LEAK8 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL10 LEAK10 VSS LEAK9 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL11 LEAK11 VSS LEAK10 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL12 LEAK12 VSS LEAK11 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL13 LEAK13 VSS LEAK12 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL14 LEAK14 VSS LEAK13 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL15 LEAK15 VSS LEAK14 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL16 LEAK16 VSS LEAK15 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL17 LEAK17 VSS LEAK16 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL18 LEAK18 VSS LEAK17 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL19 LEAK19 VSS LEAK18 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL20 LEAK20 VSS LEAK19 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL21 LEAK21 VSS LEAK20 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL22 LEAK22 VSS LEAK21 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL23 LEAK23 VSS LEAK22 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL24 LEAK24 VSS LEAK23 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL25 LEAK25 VSS LEAK24 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL26 LEAK26 VSS LEAK25 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL27 LEAK27 VSS LEAK26 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL28 LEAK28 VSS LEAK27 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL29 LEAK29 VSS LEAK28 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL30 LEAK30 VSS LEAK29 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL31 LEAK31 VSS LEAK30 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL32 LEAK32 VSS LEAK31 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL33 LEAK33 VSS LEAK32 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL34 LEAK34 VSS LEAK33 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL35 LEAK35 VSS LEAK34 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL36 LEAK36 VSS LEAK35 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL37 LEAK37 VSS LEAK36 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL38 LEAK38 VSS LEAK37 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL39 LEAK39 VSS LEAK38 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSL40 DET VSS LEAK39 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias legs
 * 1:1 copies of XMNA, gm/id 21 at tt; l = 8u keeps the drain-voltage error within 4% at fast
@@ -164,7 +163,7 @@ CNR NR VSS 5f
 * wire estimate
 CKICK KICK VSS 2f
 * wire estimate
-CRUN RUN VSS 3f
+CDET DET VSS 3f
 * wire estimate
 CRAMP RAMP VSS 5f
 * wire estimate
