@@ -74,7 +74,20 @@ No start with EN tied high
 Floating leaker nodes
    Symptom: the operating point in power-down failed with "timestep too small" on the leaker's chain.
    Cause: with every device of the 20-device chain switched by EN_VIN, all 19 inner nodes floated in
-   power-down. Fix: only the last device switches; the others have their gates on VIN.
+   power-down. Fix: only one device switches; the others have their gates on their rail.
+
+Leaker of 100 um devices
+   Symptom: the transient stalled at the enable edge with "timestep too small" on the start-up node.
+   Cause: the chain of 0.5u/100u devices; the same chain of forty 0.5u/50u devices runs cleanly. Fix:
+   50 um devices.
+
+Leakage-held low state at fast and hot
+   Symptom: with VIN at 1.6 V at the fast corner (ff, 125 C), the operating point of the whole circuit
+   had VREF_BUF at 0.12 V and the gain from FB to the gate at -18 dB. Cause: subthreshold leakage of the
+   core's NMOS pair held the PMOS gate line 0.33 V below VIN while the NMOS gate line sat at 0.15 V, and
+   the first start-up detector, a copy of the PMOS side, read that state as running. Fix: the detector
+   copies the NMOS side (NA), and its injector pulls the PMOS gate line down, as the kick does. With EN
+   tied to VIN the core now takes up to about 300 us to reach full current on a 50 us ramp.
 
 Benches and tools
 -----------------
@@ -90,9 +103,22 @@ Operating points of the power-down state
    circuit (uic), ramps VIN in 2 us and raises EN later, as on a board.
 
 Operating points of the ac benches
-   Symptom: loop and psr settled at VOUT = 1.9 V. Cause: Newton iteration gave up before converging and
-   gmin stepping then found a state with the bias starved. Fix: the static start-up above and
-   itl1=10000, and each ac bench stops if its operating point does not regulate.
+   Symptom: loop and psr settled at VOUT = 1.9 V, and later Newton iteration with itl1=10000 took up to
+   8 minutes a run. Cause: Newton iteration gave up and gmin stepping found a state with the bias
+   starved. Fix: the static start-up above, and a transient operating point (optran) of 100 us with the
+   sources ramped up in 2 us, as on a board. Each ac bench stops if its operating point does not
+   regulate.
+
+Enable edge
+   Symptom: at one corner or another, transients stopped at the enable edge with "timestep too small",
+   at nodes that moved with each change (VREF, EN, EN_N, VOUT). Cause: not found; the failure came and
+   went with the integration method and with node capacitance. Fix: every node carries at least 1 fF
+   (cshunt=1e-15 in the configuration's options), standing for wiring that the estimates leave out.
+
+EN_LV disturbs VOUT
+   Symptom: load_step reported VOUT unsettled before the rising edge at tt. Cause: when EN_LV's latch
+   trips (24 to 40 us after EN), the bias's delay branch switches off and VOUT moves by about 2 mV for a
+   few microseconds. Fix: the load edges come at 60 and 90 us, after EN_LV at every corner.
 
 Line test enable
    Symptom: VOUT read 1.68 V at VIN 3.3 V. Cause: EN was held at 1.6 V, which is at the EN buffer's
