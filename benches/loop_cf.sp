@@ -11,9 +11,9 @@ iinj 0 vout dc 0 ac 0
 
 .control
 set num_threads=1
-* the operating point is found by a 100 us transient that ramps the sources up in 2 us, as on a board;
+* the operating point is found by a 500 us transient that ramps the sources up in 2 us, as on a board;
 * the self-biased core and the latches then settle in their running states
-optran 0 0 0 100n 100u 2u
+optran 0 0 0 100n 500u 2u
 set wr_singlescale
 set wr_vecnames
 op

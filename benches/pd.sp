@@ -8,14 +8,14 @@ xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 co
 .control
 set num_threads=1
 save v(vout) i(vin)
-tran 1u 3m uic
+tran 1u 8m uic
 let supply_early = 1e30
 let supply = 1e30
 let level = 1e30
-meas tran supply_early avg i(vin) from=2.5m to=2.75m
-meas tran supply avg i(vin) from=2.75m to=3m
-meas tran level avg v(vout) from=2.75m to=3m
-* the output charges through pass leakage with a time constant of about 300 us
+meas tran supply_early avg i(vin) from=7m to=7.5m
+meas tran supply avg i(vin) from=7.5m to=8m
+meas tran level avg v(vout) from=7.5m to=8m
+* nodes of the disarmed window comparator float in power-down and drift for some milliseconds
 if (supply < 1e29) & (supply_early < 1e29) & (abs(supply - supply_early) < 0.01 * abs(supply) + 0.1n)
   let iin_na = -supply * 1e9
   let vout_off_v = level

@@ -8,9 +8,9 @@ xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 co
 
 .control
 set num_threads=1
-* the operating point is found by a 100 us transient that ramps the sources up in 2 us, as on a board;
+* the operating point is found by a 500 us transient that ramps the sources up in 2 us, as on a board;
 * the self-biased core and the latches then settle in their running states
-optran 0 0 0 100n 100u 2u
+optran 0 0 0 100n 500u 2u
 op
 let vout_op_v = v(vout)
 print vout_op_v

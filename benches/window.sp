@@ -36,7 +36,9 @@ xmb1 bias_diode bias_diode 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=
 xmb2 leg bias_diode 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vleg ib leg 0
 
-xdut vin 0 vout vref_buf uv ov arm ib ok_lo ok_hi window_comp
+* EN high: the power-down clamps are off
+ven_n en_n 0 0
+xdut vin 0 vout vref_buf uv ov arm ib en_n ok_lo ok_hi window_comp
 
 * sequencer flip-flop inputs
 xmlp1 d_lo ok_lo load_supply load_supply sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

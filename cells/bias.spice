@@ -45,6 +45,9 @@ XR13 NR12 VSS VSS rppd w=0.5u l=98.4u b=0 m=1
 * switches, minimum size at the 3.3 V gate rating
 XMPDA NA EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDB PB EN_VIN VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output pull-down in power-down: sinks up to 3 uA of pass leakage (ff, 125 C) at under 0.1 V with
+* EN_N at 1.6 V, so VOUT cannot float up to VIN; off with EN high, its leakage is under 1 nA
+XMPDO VOUT EN_N VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * start-up
 * KICK is precharged in power-down and floats high after EN rises, so PB is pulled down
@@ -66,48 +69,35 @@ XMSC DET NA VSS VSS sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=
 XMSI PB DET VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * power-down pull-down of DET, minimum size at the 3.3 V gate rating
 XMSR DET EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* leaker: forty 0.5u/50u pmos in series, the standing cost of the static start-up; only the first one
-* switches, so that no node of the chain floats in power-down
-XMSL1 LEAK1 EN_N VIN VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL2 LEAK2 VSS LEAK1 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL3 LEAK3 VSS LEAK2 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL4 LEAK4 VSS LEAK3 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL5 LEAK5 VSS LEAK4 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL6 LEAK6 VSS LEAK5 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL7 LEAK7 VSS LEAK6 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL8 LEAK8 VSS LEAK7 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL9 LEAK9 VSS LEAK8 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL10 LEAK10 VSS LEAK9 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL11 LEAK11 VSS LEAK10 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL12 LEAK12 VSS LEAK11 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL13 LEAK13 VSS LEAK12 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL14 LEAK14 VSS LEAK13 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL15 LEAK15 VSS LEAK14 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL16 LEAK16 VSS LEAK15 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL17 LEAK17 VSS LEAK16 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL18 LEAK18 VSS LEAK17 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL19 LEAK19 VSS LEAK18 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL20 LEAK20 VSS LEAK19 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL21 LEAK21 VSS LEAK20 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL22 LEAK22 VSS LEAK21 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL23 LEAK23 VSS LEAK22 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL24 LEAK24 VSS LEAK23 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL25 LEAK25 VSS LEAK24 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL26 LEAK26 VSS LEAK25 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL27 LEAK27 VSS LEAK26 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL28 LEAK28 VSS LEAK27 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL29 LEAK29 VSS LEAK28 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL30 LEAK30 VSS LEAK29 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL31 LEAK31 VSS LEAK30 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL32 LEAK32 VSS LEAK31 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL33 LEAK33 VSS LEAK32 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL34 LEAK34 VSS LEAK33 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL35 LEAK35 VSS LEAK34 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL36 LEAK36 VSS LEAK35 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL37 LEAK37 VSS LEAK36 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL38 LEAK38 VSS LEAK37 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL39 LEAK39 VSS LEAK38 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSL40 DET VSS LEAK39 VIN sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* leaker: twenty-four 0.3u/50u pmos in series, each in its own well tied to its source, so the chain acts
+* as one 0.3u/1200u pmos at vsg = VIN: 4 nA at 1.6 V (ss, 125 C) to 50 nA at 3.3 V (ff, -40 C), well under
+* the 140 nA of the running copy and well over its leakage when the core is off. Minimum w and the
+* shortest chain for that current, because the chain's channel must charge before DET rises (about
+* 60 us at tt). Only the first one switches, so that no node of the chain floats in power-down.
+XMSL1 LEAK1 EN_N VIN VIN sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL2 LEAK2 VSS LEAK1 LEAK1 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL3 LEAK3 VSS LEAK2 LEAK2 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL4 LEAK4 VSS LEAK3 LEAK3 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL5 LEAK5 VSS LEAK4 LEAK4 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL6 LEAK6 VSS LEAK5 LEAK5 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL7 LEAK7 VSS LEAK6 LEAK6 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL8 LEAK8 VSS LEAK7 LEAK7 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL9 LEAK9 VSS LEAK8 LEAK8 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL10 LEAK10 VSS LEAK9 LEAK9 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL11 LEAK11 VSS LEAK10 LEAK10 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL12 LEAK12 VSS LEAK11 LEAK11 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL13 LEAK13 VSS LEAK12 LEAK12 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL14 LEAK14 VSS LEAK13 LEAK13 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL15 LEAK15 VSS LEAK14 LEAK14 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL16 LEAK16 VSS LEAK15 LEAK15 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL17 LEAK17 VSS LEAK16 LEAK16 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL18 LEAK18 VSS LEAK17 LEAK17 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL19 LEAK19 VSS LEAK18 LEAK18 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL20 LEAK20 VSS LEAK19 LEAK19 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL21 LEAK21 VSS LEAK20 LEAK20 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL22 LEAK22 VSS LEAK21 LEAK21 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL23 LEAK23 VSS LEAK22 LEAK22 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL24 DET VSS LEAK23 LEAK23 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias legs
 * 1:1 copies of XMNA, gm/id 21 at tt; l = 8u keeps the drain-voltage error within 4% at fast

@@ -1,4 +1,4 @@
-.subckt load_sink VIN VSS VOUT VREF_BUF IB SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
+.subckt load_sink VIN VSS VOUT VREF_BUF IB EN_N SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 
 * enable buffer on vout
 * minimum inverters, each drives under 100 fF
@@ -45,6 +45,12 @@ XM23 drive mirror_p VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.6
 * the tail clamp also gives the operating point a defined amplifier at slow cold
 XM24 drive enable_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM25 tail enable_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down clamps: with EN low VOUT is held at 0 V, so enable_b is dead; EN_N holds the level
+* shifter off, the follower's gate and the sink gate low, so no current flows from VIN through the reference leg
+* minimum size at the 3.3 V gate rating, they only hold nodes
+XMPD1 level_off_b EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD2 drive EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD3 gate EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * dominant pole, 4 uS over 0.2 pF puts unity gain near 3 MHz, slew 2 V/us
 XC1 drive VSS cap_cmim w=11.5u l=11.5u
 

@@ -1,4 +1,4 @@
-.subckt window_comp VIN VSS VOUT VREF_BUF UV OV ARM IB OK_LO OK_HI
+.subckt window_comp VIN VSS VOUT VREF_BUF UV OV ARM IB EN_N OK_LO OK_HI
 
 * bias diode
 * four 2u/4u fingers of 25 nA, gm/id 19 at tt and 23 at slow cold, vdsat 89 to 145 mV
@@ -60,6 +60,13 @@ XMHYSCH first_hi IB supply_hi VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.
 XMHYSSH hysteresis_hi IB supply_hi VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
 XMHYSWH hysteresis_hi alarm_hi left_hi VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCLAMPH first_hi arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* power-down clamps: with EN low VOUT is held at 0 V, so arm_b is dead and the level shifter and the
+* alarm lines would float and drift into their thresholds; EN_N holds them at the disarmed state
+* minimum size at the 3.3 V gate rating, they only hold nodes
+XMPDSHIFT shift EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDALO alarm_lo EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDAHI alarm_hi EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output gates on vout, ok = nor(alarm, arm_b)
 * alarm inputs at l 0.5u pmos and 0.6u nmos because they swing to vin

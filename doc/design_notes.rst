@@ -45,6 +45,13 @@ Undershoot above the limit (attempts)
    A low-impedance input stage (a flipped voltage follower or a regulated diode) that does not cost its
    bias current all the time is the next step.
 
+Edge response sensitive to the solver path (open)
+   Symptom: at slow the undershoot moved from 201 to 278 mV when the VOUT pull-down of the bias block was
+   added, though that device carries about 1e-18 A during the step. Cause: not found. VOUT falls to
+   0.92 V within 33 ns of the edge and rebounds by 270 mV in 10 ns, so the derivative loop is close to a
+   relay limit cycle during the edge and the result depends on the time steps taken. Next: the
+   low-impedance input stage named in the attempts above, which removes the dead-zone relay.
+
 Error amplifier
 ---------------
 
@@ -68,8 +75,8 @@ No start with EN tied high
    Symptom: with EN tied to VIN through 10 kOhm and VIN ramped in 50 us, the core stayed at zero and
    drew 0.2 nA. Cause: the kick fires only on a rising EN, because its node is precharged only while EN is
    low. The same zero state let the operating points of the ac benches settle with the LDO off. Fix: a
-   static start-up. A 2:1 copy of the core holds a node high against a leaker of about 40 nA, and while
-   the core is at zero the leaker turns on an injector into the NMOS gate line.
+   static start-up. A 2:1 copy of the core holds a detector node low against a weak leaker, and while
+   the core is at zero the leaker pulls the node up and turns on an injector.
 
 Floating leaker nodes
    Symptom: the operating point in power-down failed with "timestep too small" on the leaker's chain.
@@ -89,6 +96,24 @@ Leakage-held low state at fast and hot
    copies the NMOS side (NA), and its injector pulls the PMOS gate line down, as the kick does. With EN
    tied to VIN the core now takes up to about 300 us to reach full current on a 50 us ramp.
 
+Leaker starved by its own body effect
+   Symptom: at tt the operating points of loop, loop_cf, psr and gate_transfer settled at VOUT = 2.0 V
+   (slow: 1.07 V), and the bias core started only 100 to 200 us after VIN on a 2 us ramp with EN high.
+   Cause: the leaker's forty PMOS all had their wells on VIN, so the lower devices, with their sources
+   near ground, sat 2 V into body effect and passed picoamperes; the detector node stayed at 45 mV,
+   below the injector's threshold. Fix: each leaker device in its own well tied to its source, which
+   makes the chain one long device at vsg = VIN (4 to 50 nA over the corners), and twenty-four 0.3u/50u
+   devices instead of forty 0.5u/50u, since the chain's channel must charge before the detector rises.
+   The core now starts about 50 us after a 2 us VIN ramp with EN high at tt, and the ac benches take
+   their operating point from a 500 us ramped transient.
+
+Output above 1.32 V while the bias starts (open)
+   Symptom: with EN high while VIN ramps in 2 us, VOUT rose to 1.5 V and stayed there for about 50 us at
+   tt until the static start-up brought the bias up. Cause: the gate starts at ground and, with no bias,
+   nothing pulls it to VIN. Not fixed yet: a gate pull-up held while the start-up detector is high is
+   the next step; no row of the specification measures a VIN ramp with EN high, and the startup bench
+   raises EN after VIN.
+
 Benches and tools
 -----------------
 
@@ -105,8 +130,8 @@ Operating points of the power-down state
 Operating points of the ac benches
    Symptom: loop and psr settled at VOUT = 1.9 V, and later Newton iteration with itl1=10000 took up to
    8 minutes a run. Cause: Newton iteration gave up and gmin stepping found a state with the bias
-   starved. Fix: the static start-up above, and a transient operating point (optran) of 100 us with the
-   sources ramped up in 2 us, as on a board. Each ac bench stops if its operating point does not
+   starved. Fix: the static start-up above, and a transient operating point (optran) of 500 us with
+   the sources ramped up in 2 us, as on a board. Each ac bench stops if its operating point does not
    regulate.
 
 Enable edge
@@ -119,6 +144,15 @@ EN_LV disturbs VOUT
    Symptom: load_step reported VOUT unsettled before the rising edge at tt. Cause: when EN_LV's latch
    trips (24 to 40 us after EN), the bias's delay branch switches off and VOUT moves by about 2 mV for a
    few microseconds. Fix: the load edges come at 60 and 90 us, after EN_LV at every corner.
+
+Floating nodes in power-down
+   Symptom: pd at tt and 125 C never settled: the input current rose from 0.1 to 0.9 uA over 8 ms.
+   Cause: with EN low, VOUT floated up on pass leakage, and the VOUT-powered enable buffers of
+   window_comp and load_sink were dead, so their level shifters, the comparator's alarm lines and the
+   sink's follower gate floated and drifted through their thresholds; the sink's reference leg then drew
+   current from VIN. Fix: an hv NMOS pull-down on VOUT driven by EN_N in the bias block (the first half
+   of the output clamp of the design review's case S1) and EN_N clamps on the floating nodes of both
+   blocks. pd then settles at 71 nA at tt and 125 C.
 
 Line test enable
    Symptom: VOUT read 1.68 V at VIN 3.3 V. Cause: EN was held at 1.6 V, which is at the EN buffer's

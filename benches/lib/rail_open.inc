@@ -7,8 +7,8 @@ XCORE VIN VSS VREF_BUF FB GATE VOUT CF IB_EA IB_DA EN_VIN EN_N ldo_core
 XPASS VIN GATE VPASS pass_device
 XDIV VOUT VSS UV FB OV divider
 XCAP VOUT VSS out_cap
-XWIN VIN VSS VOUT VREF_BUF UV OV ARM IB_WIN OK_LO OK_HI window_comp
-XSINK VIN VSS VOUT VREF_BUF IB_SINK SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 load_sink
+XWIN VIN VSS VOUT VREF_BUF UV OV ARM IB_WIN EN_N OK_LO OK_HI window_comp
+XSINK VIN VSS VOUT VREF_BUF IB_SINK EN_N SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 load_sink
 C1 GATE VSS 50f
 C2 VREF_BUF VSS 30f
 C3 FB VSS 10f

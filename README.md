@@ -25,29 +25,30 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-Schematic simulation (no layout is drawn yet), from `signoff run signoff/reckon_rail.toml` at commit
-104e179, the run of 2026-12-24. Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and
+Schematic simulation (no layout is drawn yet), from `signoff run signoff/reckon_rail.toml` on the tree
+of the commit "Static start-up leaker in its own wells; power-down clamps", the run of 2026-12-24 at
+10:32 UTC (verdict SIGNOFF OPEN, every failed row listed in `signoff/pending`). Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and
 capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst over the corners listed.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
 | vout_typ | 1.164 to 1.236 V | 1.1979 to 1.1980 V | tt | met |
 | vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1965 to 1.1988 V | tt, slow, fast | met |
-| ground_current at 10 mA | at most 6 uA | 4.84 uA | tt | met |
-| undershoot | at most 120 mV | 214 mV | tt | unmet, pending |
-| overshoot | at most 120 mV | 129 mV | tt | unmet, pending |
+| ground_current at 10 mA | at most 6 uA | 4.82 uA | tt | met |
+| undershoot | at most 120 mV | 278 mV | tt, slow, fast | unmet, pending |
+| overshoot | at most 120 mV | 161 mV | tt, slow, fast | unmet, pending |
 | line_min_input | within 1% | 0.17% | tt, slow, fast | met |
 | phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.9 deg | tt, slow, fast | met |
 | psr_1khz at 10 mA | at least 40 dB | 40.7 dB | tt, slow, fast | met |
-| startup_time | at most 20 us | 14.2 us | tt, slow, fast | met |
-| startup_peak | at most 1.32 V | 1.1994 V | tt, slow, fast | met |
-| refbuf_phase_margin | at least 45 deg | 71.9 deg | tt, slow, fast | met |
-| bias_startup | at most 10 us | 1.80 us | tt, slow, fast | met |
-| pd_current at 125 C (stretch) | at most 100 nA | see the datasheet | tt, slow, fast | stretch, printed |
+| startup_time | at most 20 us | 14.7 us | tt, slow, fast | met |
+| startup_peak | at most 1.32 V | 1.1993 V | tt, slow, fast | met |
+| refbuf_phase_margin | at least 45 deg | 71.8 deg | tt, slow, fast | met |
+| bias_startup | at most 10 us | 1.91 us | tt, slow, fast | met |
+| pd_current at 125 C (stretch) | at most 100 nA | 206 nA (fast); 71 nA at tt | tt, slow, fast | stretch, unmet |
 | dc_error, noise_agreement | model rows | not built | | pending |
 | selftest_pass, logic, flow | self-test rows | not built | | pending |
 
-The datasheet (`doc/datasheet.rst`) has the block figures and the plots. Rows not met and parts not built
+The datasheet and its plots are not written yet. Rows not met and parts not built
 are listed in `signoff/pending`, which CI prints.
 
 ## Commands
