@@ -93,7 +93,7 @@ Findings
      - Pass leakage at ff and 125 C exceeds the divider's current, so an unloaded output rises.
      - stretch row unmet; no-load range
      - regulation specified from 100 uA; no-load output recorded
-     - pd at 125 C at every corner prints iin_na and vout_off_v. The run of reg at iload 0 at fast is not recorded yet.
+     - pd at 125 C at every corner prints iin_na and vout_off_v. reg at iload 0 at fast (signoff sim, schematic, 2026-12-24) gave VOUT = 1.2213 V, 23 mV above its loaded value.
    * - S1
      - Take ff, 125 C, VIN 3.3 V, EN low and no load: pass leakage of 0.6 uA or more lifts VOUT to 1.8 V
        or more through the 3 MOhm divider and overstresses the thin-oxide cells on VOUT; with EN high and
@@ -103,7 +103,7 @@ Findings
        unloaded states
      - the bias block pulls VOUT to ground while EN is low, and pd prints vout_off_v (under 0.3 mV at
        every corner). The shunt with EN high and the rating check are not built, and reg at iload 0 at
-       fast has not been run yet (see signoff/pending).
+       fast gave 1.2213 V (see R12 and signoff/pending).
    * - S2
      - A part whose load_sink is dead or stays at code 1 holds 1.2 V at almost no load, so both OK outputs
        are high in every window and PASS is latched at 1.
