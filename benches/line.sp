@@ -10,7 +10,7 @@ iload vout 0 pwl(0 0 30u 0 30.1u 10m)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.gate) v(xdut.fb)
+save v(vout) v(xdut.gate) v(xdut.fb) v(xdut.xcore.xea.cs)
 tran 20n 200u uic
 let high_early = 1e30
 let high = 1e30
@@ -19,6 +19,7 @@ let low_early = 1e30
 let low = 1e30
 let gate_high = 1e30
 let gate_low = 1e30
+let sink_drain_low = 1e30
 meas tran high_early avg v(vout) from=55u to=62u
 meas tran high avg v(vout) from=62u to=69u
 meas tran mid avg v(vout) from=120u to=129u
@@ -26,15 +27,16 @@ meas tran low_early avg v(vout) from=180u to=190u
 meas tran low avg v(vout) from=190u to=200u
 meas tran gate_high avg v(xdut.gate) from=62u to=69u
 meas tran gate_low avg v(xdut.gate) from=190u to=200u
-if (mid < 1e29) & (high < 1e29) & (low < 1e29) & (high_early < 1e29) & (low_early < 1e29) & (gate_high < 1e29) & (gate_low < 1e29) & (abs(high - high_early) < 0.3m) & (abs(low - low_early) < 0.3m)
+meas tran sink_drain_low avg v(xdut.xcore.xea.cs) from=190u to=200u
+if (mid < 1e29) & (high < 1e29) & (low < 1e29) & (high_early < 1e29) & (low_early < 1e29) & (gate_high < 1e29) & (gate_low < 1e29) & (sink_drain_low < 1e29) & (abs(high - high_early) < 0.3m) & (abs(low - low_early) < 0.3m)
   let error_pct = (low - high) / high * 100
   let error_corner_pct = (mid - high) / high * 100
   let vout_33_v = high
   let vout_16_v = low
   let gate_33_v = gate_high
   let gate_16_v = gate_low
-* the driver's sink has its source on VSS, so its drain voltage is the gate's
-  let driver_vds_16_v = gate_low
+* the driver's sink sits under its cascode, so its own drain is CS and not the gate
+  let driver_vds_16_v = sink_drain_low
   print error_pct error_corner_pct vout_33_v vout_16_v gate_33_v gate_16_v driver_vds_16_v
 else
   echo line: the output did not settle at one of the two input levels

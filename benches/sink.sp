@@ -29,8 +29,9 @@ rc4 0 code4 1k
 rc5 code100_source code5 1k
 rc6 code100_source code6 1k
 
-* EN high: the power-down clamps are off
-ven_n en_n 0 0
+* EN_N held low through 1 kOhm, so the power-down clamps are off
+ven_n en_n_source 0 0
+ren_n en_n_source en_n 1k
 xdut vin 0 vout vref_buf ib en_n sink_en code0 code1 code2 code3 code4 code5 code6 load_sink
 
 .control

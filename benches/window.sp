@@ -36,8 +36,9 @@ xmb1 bias_diode bias_diode 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=
 xmb2 leg bias_diode 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vleg ib leg 0
 
-* EN high: the power-down clamps are off
-ven_n en_n 0 0
+* EN_N held low through 1 kOhm, so the power-down clamps are off
+ven_n en_n_source 0 0
+ren_n en_n_source en_n 1k
 xdut vin 0 vout vref_buf uv ov arm ib en_n ok_lo ok_hi window_comp
 
 * sequencer flip-flop inputs

@@ -14,6 +14,10 @@ from measure import MeasureError  # noqa: E402
 UP, DOWN, END = 50e-6, 90e-6, 130e-6
 
 
+def pulse(time, start, width, charge):
+    return np.where((time >= start) & (time < start + width), charge / width, 0.0)
+
+
 def waveform(dip_rise=0.1, peak_rise=0.02, dip_fall=0.03, peak_fall=0.08, level=1.2, ring=0.0):
     time = np.linspace(19e-6, END, 200001)
     load = np.where((time > UP) & (time < DOWN), 10e-3, 100e-6)
@@ -43,6 +47,41 @@ def test_known_excursions():
     assert figures["gate_step_v"] == pytest.approx(0.4, abs=1e-6)
     assert figures["da_sink_charge_rise_pc"] == pytest.approx(3.0, rel=0.02)
     assert figures["da_source_charge_fall_pc"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_charge_counts_from_before_the_edge_to_one_microsecond_after():
+    time, vout, gate, load, isource, isink = waveform()
+    isink, isource = np.zeros_like(isink), np.zeros_like(isource)
+    for edge, current in ((UP, isink), (DOWN, isource)):
+        current += pulse(time, edge - 0.15e-6, 0.1e-6, 1e-12)
+        current += pulse(time, edge + 0.4e-6, 0.1e-6, 2e-12)
+        current += pulse(time, edge + 0.85e-6, 0.1e-6, 4e-12)
+        current += pulse(time, edge - 0.5e-6, 0.1e-6, 8e-12)
+        current += pulse(time, edge + 1.1e-6, 0.1e-6, 16e-12)
+        current += pulse(time, edge + 2e-6, 0.5e-6, 32e-12)
+    figures = measure(time, vout, gate, load, isource, isink)
+    assert figures["da_sink_charge_rise_pc"] == pytest.approx(7.0, rel=0.01)
+    assert figures["da_source_charge_fall_pc"] == pytest.approx(7.0, rel=0.01)
+
+
+@pytest.mark.parametrize("at_rise, at_fall", [(3e-12, 5e-12), (5e-12, 3e-12)])
+def test_charge_is_taken_at_its_own_edge(at_rise, at_fall):
+    time, vout, gate, load, isource, isink = waveform()
+    isink = pulse(time, UP + 0.1e-6, 0.2e-6, at_rise) + pulse(time, DOWN + 0.5e-6, 0.2e-6, at_fall)
+    isource = pulse(time, UP + 0.5e-6, 0.2e-6, 2 * at_fall) + pulse(time, DOWN + 0.1e-6, 0.2e-6, 2 * at_rise)
+    figures = measure(time, vout, gate, load, isource, isink)
+    assert figures["da_sink_charge_rise_pc"] == pytest.approx(1e12 * at_rise, rel=0.01)
+    assert figures["da_source_charge_fall_pc"] == pytest.approx(2e12 * at_rise, rel=0.01)
+
+
+def test_opposing_currents_cancel_in_the_charge():
+    time, vout, gate, load, isource, isink = waveform()
+    isink = pulse(time, UP, 0.4e-6, 8e-12)
+    isource = pulse(time, UP, 0.4e-6, 2e-12) + pulse(time, DOWN, 0.4e-6, 6e-12)
+    isink += pulse(time, DOWN + 0.2e-6, 0.2e-6, 1e-12)
+    figures = measure(time, vout, gate, load, isource, isink)
+    assert figures["da_sink_charge_rise_pc"] == pytest.approx(6.0, rel=0.01)
+    assert figures["da_source_charge_fall_pc"] == pytest.approx(5.0, rel=0.01)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.1, 0.15), (0.15, 0.1)])

@@ -14,6 +14,8 @@ SETTLE_WINDOW = 5e-6
 SETTLE_PP = 2e-3
 REFERENCE_WINDOW = 2e-6
 GUARD = 0.2e-6
+CHARGE_BEFORE = 0.2e-6
+CHARGE_AFTER = 1e-6
 
 
 def edges(time, load):
@@ -58,16 +60,24 @@ def ringing(time, vout, final, part):
     return int(np.count_nonzero(np.diff(signs) != 0))
 
 
-def excursions(time, vout, gate, isource, isink, start, stop, reference, final):
-    part = window(time, start - GUARD, stop)
+def charges(time, isource, isink, edge):
+    """Charge that the derivative amplifier delivers into and out of the gate around one load edge."""
+    part = window(time, edge - CHARGE_BEFORE, edge + CHARGE_AFTER)
     segment = time[part]
     net = isource[part] - isink[part]
+    return (float(np.trapezoid(np.clip(net, 0, None), segment)),
+            float(np.trapezoid(np.clip(-net, 0, None), segment)))
+
+
+def excursions(time, vout, gate, isource, isink, start, stop, reference, final):
+    part = window(time, start - GUARD, stop)
+    charge_in, charge_out = charges(time, isource, isink, start)
     return {
         "dip": reference - float(np.min(vout[part])),
         "peak": float(np.max(vout[part])) - reference,
         "gate_swing": float(np.ptp(gate[part])),
-        "charge_in": float(np.trapezoid(np.clip(net, 0, None), segment)),
-        "charge_out": float(np.trapezoid(np.clip(-net, 0, None), segment)),
+        "charge_in": charge_in,
+        "charge_out": charge_out,
         "ringing": ringing(time, vout, final, part),
     }
 
