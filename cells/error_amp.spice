@@ -54,25 +54,4 @@ XMP2 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMP3 D5 EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP4 DP EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP5 DT EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire estimate
-C1 TAIL VSS 5f
-* wire estimate
-C2 D1 VSS 5f
-* wire estimate
-C3 D2 VSS 5f
-* wire estimate
-C4 D5 VSS 5f
-* wire estimate
-C5 GATE VSS 30f
-* wire estimate
-C9 CS VSS 5f
-* wire estimate
-C10 VBC VSS 3f
-* wire estimate
-C6 DA VSS 3f
-* wire estimate
-C7 DB VSS 3f
-* wire estimate
-C8 DT VSS 3f
 .ends

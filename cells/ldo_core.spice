@@ -4,6 +4,4 @@ XDA VIN VSS DN UP GATE IB_DA EN_VIN EN_N deriv_amp
 * cf, 6 pF into each input of the derivative amplifier
 XCF1 CF DN cap_cmim w=63.2u l=63.2u
 XCF2 CF UP cap_cmim w=63.2u l=63.2u
-* wire estimate
-C1 GATE VSS 20f
 .ends

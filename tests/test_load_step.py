@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
-from load_step import measure  # noqa: E402
+from load_step import inputs, measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 UP, DOWN, END = 50e-6, 90e-6, 130e-6
@@ -124,3 +124,47 @@ def test_script_fails_without_its_file(tmp_path):
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0
     assert "load_step.txt" in done.stderr
+
+
+def input_nodes(time, swing_rise=0.012, swing_fall=0.007):
+    in_dn = 2.0 - swing_rise * np.exp(-(((time - UP - 50e-9) / 20e-9) ** 2))
+    in_dn += 0.3 * np.exp(-(((time - DOWN - 50e-9) / 20e-9) ** 2))
+    in_up = 0.5 + swing_fall * np.exp(-(((time - DOWN - 50e-9) / 20e-9) ** 2))
+    in_up -= 0.3 * np.exp(-(((time - UP - 50e-9) / 20e-9) ** 2))
+    bias_dn = 0.5e-6 + 9.5e-6 * np.exp(-(((time - UP - 0.1e-6) / 30e-9) ** 2))
+    return in_dn, in_up, bias_dn
+
+
+def test_input_swing_of_each_half_at_its_own_edge():
+    time, vout, gate, load, isource, isink = waveform()
+    figures = inputs(time, vout, load, *input_nodes(time))
+    assert figures["input_swing_rise_mv"] == pytest.approx(12, rel=1e-3)
+    assert figures["input_swing_fall_mv"] == pytest.approx(7, rel=1e-3)
+    assert figures["input_swing_mv"] == pytest.approx(12, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.004, 0.009), (0.009, 0.004)])
+def test_input_swing_takes_the_larger_half(rise, fall):
+    time, vout, gate, load, isource, isink = waveform()
+    figures = inputs(time, vout, load, *input_nodes(time, rise, fall))
+    assert figures["input_swing_mv"] == pytest.approx(9, rel=1e-3)
+
+
+def test_bias_is_read_where_vout_is_lowest():
+    time, vout, gate, load, isource, isink = waveform()
+    in_dn, in_up, bias_dn = input_nodes(time)
+    assert inputs(time, vout, load, in_dn, in_up, bias_dn)["deriv_bias_at_min_ua"] == pytest.approx(10, rel=1e-3)
+    late = 0.5e-6 + 9.5e-6 * np.exp(-(((time - UP - 0.4e-6) / 30e-9) ** 2))
+    assert inputs(time, vout, load, in_dn, in_up, late)["deriv_bias_at_min_ua"] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_script_fails_on_a_file_without_the_input_nodes(tmp_path):
+    time, vout, gate, load, isource, isink = waveform()
+    rows = ["time vout gate iload isource isink"]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(time[::50], vout[::50], gate[::50], load[::50],
+                                                                         isource[::50], isink[::50])]
+    (tmp_path / "load_step.txt").write_text("\n".join(rows) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/post/load_step.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "in_dn" in done.stderr

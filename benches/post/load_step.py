@@ -109,11 +109,35 @@ def measure(time, vout, gate, load, isource, isink):
     }
 
 
+def input_swing(time, node, edge):
+    """Largest move of a derivative input node from its settled value, over one edge's charge window."""
+    rest = float(np.mean(node[window(time, edge - REFERENCE_WINDOW, edge - GUARD)]))
+    return float(np.max(np.abs(node[window(time, edge - CHARGE_BEFORE, edge + CHARGE_AFTER)] - rest)))
+
+
+def inputs(time, vout, load, in_dn, in_up, bias_dn):
+    """Input-node swing of each half at its own edge, and the dn follower's bias where VOUT is lowest."""
+    up, down = edges(time, load)
+    swing_rise = input_swing(time, in_dn, up)
+    swing_fall = input_swing(time, in_up, down)
+    part = window(time, up - GUARD, down - GUARD)
+    lowest = np.flatnonzero(part)[int(np.argmin(vout[part]))]
+    return {
+        "input_swing_rise_mv": 1e3 * swing_rise,
+        "input_swing_fall_mv": 1e3 * swing_fall,
+        "input_swing_mv": 1e3 * max(swing_rise, swing_fall),
+        "deriv_bias_at_min_ua": 1e6 * abs(float(bias_dn[lowest])),
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, vectors = read_wrdata(folder / "load_step.txt", ["vout", "gate", "iload", "isource", "isink"])
-        figures = measure(time, *vectors)
+        time, vectors = read_wrdata(folder / "load_step.txt",
+                                    ["vout", "gate", "iload", "isource", "isink", "in_dn", "in_up", "bias_dn"])
+        vout, gate, load, isource, isink, in_dn, in_up, bias_dn = vectors
+        figures = measure(time, vout, gate, load, isource, isink)
+        figures.update(inputs(time, vout, load, in_dn, in_up, bias_dn))
     except MeasureError as error:
         sys.exit(f"load_step: {error}")
     for name, value in figures.items():
