@@ -154,6 +154,65 @@ Floating nodes in power-down
    of the output clamp of the design review's case S1) and EN_N clamps on the floating nodes of both
    blocks. pd then settles at 71 nA at tt and 125 C.
 
+Load sink loop without a port
+   load_sink's V-to-I loop (PMOS-input amplifier, hv NMOS follower, rppd string) has no port inside
+   the loop, so the sink_loop testbench holds a copy of the loop with a Tian break between the
+   amplifier output and the follower gate, at code 100 with VOUT held at 1.2 V. A test
+   (tests/test_netlists.py) holds every copied line equal to load_sink except the follower's. Schematic,
+   ``signoff sim signoff/reckon_rail.toml sink_loop``: 79.1 deg at 1.58 MHz (tt), 79.4 deg (slow),
+   79.2 deg (fast); breaking the loop on its other side gave 79.1 deg at fast.
+
+Start-up with a current-type load
+   The startup testbench loaded VOUT with 120 ohm only, which draws little while VOUT is low. It now
+   runs a second transient with a sink of 10 mA times tanh(VOUT / 0.1 V), and t90_us and vpeak_v take
+   the worse case. Schematic: t90 10.69 and 11.01 us (resistor, current) at tt, 14.72 and 15.12 us at
+   slow, 9.35 and 9.65 us at fast; no overshoot in either case.
+
+Gate window at minimum input
+   fb_gate_gain's description claimed a gate window of 0.45 to 0.65 V that nothing checked. At VIN
+   1.6 V and 10 mA the gate settles at 0.603 V (tt), 0.522 V (slow) and 0.706 V (fast) on the
+   schematic, so the upper bound does not hold and is dropped; the row gate_window holds the lower one.
+
+Load-step time step
+   ``tran 1n 120u`` capped the step at 1 ns over the whole run (428 s at tt). ngspice has no
+   time-varying maximum step, so the bench now runs with 50 ns and places breakpoints every 2.5 ns from
+   0.5 us before to 3 us after each load edge with unconnected trapezoid sources (the step then stays
+   below 1.3 ns there). A trapezoid with zero width stacks two breakpoints at one time and stopped a
+   run with a time step too small, so every corner is distinct. First circuit, schematic, tt:
+   214.0/129.9 mV with 1 ns everywhere (428 s), 216.4/129.5 mV with 0.5 ns and reltol 1e-5 (996 s),
+   215.7/129.5 mV with the windows (77 s), 216.8/129.4 mV with the windows halved and reltol 1e-5
+   (237 s). ``make load-step-fine`` compares the bench with its halved run.
+
 Line test enable
    Symptom: VOUT read 1.68 V at VIN 3.3 V. Cause: EN was held at 1.6 V, which is at the EN buffer's
    threshold at 3.3 V. Fix: EN follows VIN in the line test.
+
+Layout
+------
+
+Estimated wire loads refused by LVS
+   LVS failed before any match on "ideal elements, which can't be drawn" (the wire-estimate capacitors
+   of error_amp, ldo_core and deriv_amp). The estimates were deleted from the drawn cells, since the
+   extraction now supplies those loads.
+
+Phase-margin row held to the schematic
+   With bias, ref_buffer and the other undrawn blocks listed as cells with an empty layout, the core's
+   row was judged on the schematic. ldo_core is now the only cell of its configuration and the other
+   blocks come in through [spice] include, so the row is judged on the extracted core.
+
+Tap area lumped into one device
+   Magic gives the whole diffusion of a tap ladder to one transistor terminal on the same net (an NMOS
+   dummy on VSS carries 600 um2 of source area). Every terminal of such a dummy sits on one rail, so
+   the junction carries no bias and no current.
+
+Layout fault opens three capacitors
+   The capacitor routine draws Cc and both Cf, and their units connect through TopMetal1 straps, so the
+   planted slip (the top-plate lead's TopVia1 left out) opens all three top plates at once, not one
+   unit. signoff reruns only the checks on a planted copy unless the fault names a build command, so
+   the fault gives ``build = "make layout"``.
+
+Wide-metal spacing and shielding
+   The project's rule script found no pair between two 0.5 um Metal4 lines 0.7 um apart in a 1.2 um
+   check until KLayout's shielding was turned off, because a wide neighbour's own edge hides it. The
+   script runs with shielding off. Whether the kit's DRC deck, which uses the same kind of check, misses
+   such a gap was not tested.

@@ -59,3 +59,23 @@ def test_divider_taps():
     assert abs(voltage["FB"] - 0.5) < 1e-6
     assert abs(voltage["OV"] / (10 / 21) - 1) < 0.002
     assert abs(voltage["UV"] / (10 / 19) - 1) < 0.002
+
+
+def subcircuit_lines(path, name):
+    text = path.read_text()
+    body = text[text.index(f".subckt {name} "):]
+    body = body[:body.index(".ends")]
+    return [line for line in elements_of(body) if not line.startswith(".subckt")]
+
+
+def elements_of(text):
+    return [line.strip() for line in text.split("\n") if line.strip() and not line.strip().startswith("*")]
+
+
+def test_sink_loop_copy_matches_load_sink():
+    copied = subcircuit_lines(ROOT / "benches/sink_loop.sp", "sink_open")
+    sink = set(elements(ROOT / "cells/load_sink.spice"))
+    different = [line for line in copied if line not in sink]
+    assert [line.split()[0] for line in different] == ["XM26"]
+    original = next(line for line in sink if line.startswith("XM26 "))
+    assert different[0].replace("follower_gate", "drive") == original
