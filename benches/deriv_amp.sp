@@ -1,5 +1,5 @@
 reckon-rail deriv_amp block: input swing, transfer, idle transconductance and idle gate current
-.param vin_level={vdd} gate_mid={0.5*vdd+0.2} cf=3p edge_current=10u ramp=50n
+.param vin_level={vdd} gate_mid={0.5*vdd+0.2} cf=6p edge_current=10u ramp=50n
 .param edge_drop={edge_current*ramp/cf}
 
 * cf as in ldo_core, one capacitor on each input

@@ -31,13 +31,4 @@ XMPO GATE P3 VIN VIN sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u 
 XMP1 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 P3 EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 N3 EN_N VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire estimate
-C1 N3 VSS 5f
-* wire estimate
-C2 P3 VSS 5f
-* wire estimate
-C3 IN_DN VSS 10f
-* wire estimate
-C4 IN_UP VSS 10f
 .ends
