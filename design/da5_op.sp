@@ -1,0 +1,19 @@
+reckon-rail derivative amplifier class-ab candidate operating point, gate held
+.param vin_level={vdd}
+.include da5.spice
+vin vin 0 {vin_level}
+ibda ib_da 0 100n
+vgate gate 0 1.5
+xda vin 0 in in2 gate ib_da vin 0 deriv_amp5
+ccf vout in 3p
+ccf2 vout in2 3p
+vout vout 0 1.2
+.control
+set num_threads=1
+op
+print v(in) v(xda.y) v(xda.yc) v(xda.vbc) v(xda.vbn) v(xda.nd) v(xda.c3) v(xda.vcp)
+print @n.xda.xm1.nsg13_hv_nmos[ids] @n.xda.xm2.nsg13_hv_nmos[ids] @n.xda.xm3.nsg13_hv_pmos[ids] @n.xda.xm3c.nsg13_hv_pmos[ids] @n.xda.xmkd.nsg13_hv_nmos[ids] @n.xda.xmod.nsg13_hv_nmos[ids]
+print v(in2) v(xda.y2) v(xda.yc2) v(xda.vbc2) v(xda.vbp2) v(xda.pu) @n.xda.xn1.nsg13_hv_pmos[ids] @n.xda.xn2.nsg13_hv_pmos[ids] @n.xda.xn3.nsg13_hv_nmos[ids] @n.xda.xn3c.nsg13_hv_nmos[ids] @n.xda.xmku.nsg13_hv_pmos[ids] @n.xda.xmou.nsg13_hv_pmos[ids]
+print i(vin) i(vgate)
+.endc
+.end
