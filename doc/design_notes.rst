@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures are from
 the schematic at the typical corner unless an entry says otherwise. Entries marked as attempts belong to
 a row that is still unmet and are kept as the record of what was tried.
 
@@ -44,6 +44,83 @@ Undershoot above the limit (attempts)
 
    A low-impedance input stage (a flipped voltage follower or a regulated diode) that does not cost its
    bias current all the time is the next step.
+
+Second circuit: low-impedance input (attempts)
+   The undershoot, overshoot, input-swing and transfer-step rows stay unmet with the first circuit. Four
+   circuits with a flipped-voltage-follower input were tried in a core testbench (error_amp, the pass
+   device, the divider, out_cap, ideal 100 nA bias currents, an ideal 0.6 V reference and an ideal
+   100 uA to 10 mA load in 100 ns). The decks are in design/ and run with ``signoff sim
+   design/explore.toml BENCH --corner CORNER``; variants of one deck were run with design/sweep.py. The
+   table gives each deck's figures as rerun at the commit "Derivative amplifier design decks: ideal
+   amplifier, follower candidates and the reviewed proposal", schematic.
+
+   ===============================  ======  ==========  =========  ============
+   deck                             corner  undershoot  overshoot  input swing
+   ===============================  ======  ==========  =========  ============
+   core_step (first circuit)        tt      204 mV      128 mV
+   core_step (first circuit)        slow    186 mV      134 mV
+   core_step (first circuit)        fast    251 mV      170 mV
+   ideal_step (ideal amplifier)     tt      83 mV       87 mV      (ideal)
+   ideal_step (ideal amplifier)     slow    81 mV       85 mV      (ideal)
+   ideal_step (ideal amplifier)     fast    90 mV       95 mV      (ideal)
+   da2_step (attempt 1)             tt      278 mV      248 mV     261 mV
+   da3_step (attempt 2, reviewed)   tt      146 mV      140 mV     67 mV
+   da3_step (attempt 2, reviewed)   slow    149 mV      137 mV     67 mV
+   da3_step (attempt 2, reviewed)   fast    225 mV      160 mV     63 mV
+   da5_step (attempt 3)             tt      152 mV      416 mV     127 mV
+   da6_step (attempt 4)             tt      476 mV      856 mV     300 mV
+   ===============================  ======  ==========  =========  ============
+
+   The ideal amplifier (gain 20 above 1 uA, 100 MHz pole, Cf 3 pF) meets 120 mV at every corner, so
+   the charge is there to be had. The core testbench runs every corner at 100 nA of bias, while the
+   whole circuit runs at about half that at slow; that is why the first circuit reads 186 mV here and
+   274 mV in load_step at slow.
+
+   1. Followers with a degenerated expanding mirror (da2): the follower's internal node slewed at
+      about 11 mV/ns (200 nA into 18 fF), so the input followed VOUT for 30 ns and the halves fired
+      as a relay. With cross-coupled replica shunts, to hold each input in both directions, the
+      operating point latched with both inputs at 0.55 V and 210 uA through the shunts.
+   2. Followers at 500 nA with x20 outputs behind a current dead zone and a 10 kOhm series resistor
+      on each input (da3, proposed as design/deriv_amp_v2.spice and reviewed). Without the resistor
+      each follower, whose dominant pole sits on Cf, broke into a relaxation oscillation at idle; the
+      resistor moves the input pole up and made the idle stable. The equal-finger copies (1 um
+      fingers) and cascoded copies were needed to hold the dead zone at the nominal point. The review
+      then showed four faults (design review, P1 to P4), and the resistor itself carries most of the
+      input swing.
+   3. A quasi-floating-gate class-AB follower on each input (da4, da5): smooth, with no bursts on the
+      rising load edge, but the two fast halves oscillate against each other on the falling edge for
+      every series resistor and output gain tried.
+   4. Both inputs referenced to VSS, as the review proposed against VIN coupling, with the common-gate
+      device driving the follower's internal node from the input current (da6): the input holds within
+      7 mV before the output fires, but the output then reaches 400 uA to 1.2 mA and the large-signal
+      derivative loop oscillates by about 1 V.
+
+   The large-signal derivative loop (design review, D3) is the open problem: every circuit fast enough
+   to meet the input-swing row has so far oscillated during the edge. A buffered gate, or a
+   compensated follower (its internal node as the dominant pole) with an output limit, is the next
+   step. The first circuit is kept in the meantime.
+
+Frozen points of the derivative loop
+   design/frozen_cf.sp opens ldo_core at its inputs (error_amp, the first circuit's deriv_amp and both
+   6 pF Cf), holds VOUT regulated with a servo that is negligible above 1 Hz, draws a bench current out
+   of the falling-edge input or pushes one into the rising-edge input, and breaks the loop at the Cf
+   plate (Tian). Phase margin of the derivative loop at tt, schematic, at the commit that added the deck:
+
+   ===============  =========  =========  =========
+   bench current    1 mA       5 mA       10 mA
+   ===============  =========  =========  =========
+   1 uA, dn input   14 deg     15 deg     16 deg
+   3 uA, dn input   -19 deg    -32 deg    -35 deg
+   10 uA, dn input  60 deg     68 deg     67 deg
+   1 uA, up input   10 deg     17 deg     22 deg
+   3 uA, up input   -11 deg    -22 deg    -26 deg
+   10 uA, up input  81 deg     70 deg     54 deg
+   ===============  =========  =========  =========
+
+   At 3 uA each half delivers about 480 uA (sink) or 260 uA (source) with an incremental gain near 160,
+   and its loop has a negative margin: the path is a relay through the first few microamperes of every
+   edge and settles only once its mirrors saturate near 10 uA. This is the state that finding D3 of the
+   design review names, and a second circuit must hold at least 45 deg at every one of these points.
 
 Edge response sensitive to the solver path (open)
    Symptom: at slow the undershoot moved from 201 to 278 mV when the VOUT pull-down of the bias block was

@@ -88,7 +88,9 @@ Findings
      - Comparator stages swing to VIN into inverters on VOUT; the EN buffer NMOS sees 3.3 V.
      - reliability
      - sg13_hv wherever a VIN-domain node drives a gate, with L of 0.5 um (PMOS) and 0.6 um (NMOS) at 3.3 V
-     - none yet: the device-rating check over startup, load_step and selftest comes with the self-test.
+     - the ratings bench (benches/ratings.sp, benches/post/ratings.py) counts devices past the kit's limits
+       over start-up, both unloaded states and a load edge at every corner, as the row device_ratings. It
+       finds 66 at fast (signoff/pending). The self-test transient is not built, so it is not covered.
    * - R12
      - Pass leakage at ff and 125 C exceeds the divider's current, so an unloaded output rises.
      - stretch row unmet; no-load range
@@ -102,8 +104,8 @@ Findings
      - a pull-down on VOUT while EN is low and a shunt above about 1.27 V with EN high; rating check in both
        unloaded states
      - the bias block pulls VOUT to ground while EN is low, and pd prints vout_off_v (under 0.3 mV at
-       every corner). The shunt with EN high and the rating check are not built, and reg at iload 0 at
-       fast gave 1.2213 V (see R12 and signoff/pending).
+       every corner). The rating check runs over both unloaded states (device_ratings). The shunt with EN
+       high is not built, and reg at iload 0 at fast gave 1.2213 V (see R12 and signoff/pending).
    * - S2
      - A part whose load_sink is dead or stays at code 1 holds 1.2 V at almost no load, so both OK outputs
        are high in every window and PASS is latched at 1.
@@ -119,3 +121,94 @@ Findings
        settled before each edge and at the end
      - benches/post/load_step.py does both; tests/test_load_step.py covers dips and peaks on either edge in
        both orders and an unsettled output.
+
+Derivative path after the first circuit
+---------------------------------------
+
+The first circuit met every transistor row at tt except the load step. Its derivative path was then
+revised in the plan (D1 to D6, one reviewer who saw the requirement, the plan and the first circuit's
+figures). A second circuit was proposed against the revised plan and read by one more reviewer who saw
+only the requirement, the plan and the proposal, and who rebuilt the proposal from its stated sizes in
+ngspice (the reviewer's rebuild reproduced the proposal's figures within 15 mV). Its findings P1 to P4
+were accepted. A circuit mending P1 was tried and oscillated (design notes, 'Second circuit:
+low-impedance input'), so the first circuit stays in the product and the load-step rows stay pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The first circuit's inputs are diodes at 200 nA, so VOUT falls 100 to 150 mV before Cf's current
+       flows and the halves fire as a relay.
+     - blocks undershoot and overshoot
+     - a low-impedance input whose gain expands smoothly with its current
+     - the deriv_amp block bench prints the input swing while Cf carries 10 uA (row deriv_input_swing,
+       84 mV) and the transfer over both signs (deriv_transfer_monotonic met, deriv_transfer_step 183 to
+       325 against 50); load_step prints input_swing_mv (202 to 278 mV) and gates ringing_flag; the rows
+       are in signoff/pending.
+   * - D2
+     - The charge budget left out Cc and the input swing.
+     - endangers undershoot and overshoot
+     - budget with the formula that counts both; input swing at most 10 mV
+     - design/ideal_step.sp run at tt, slow and fast (83, 81 and 90 mV, design notes); load_step prints the
+       input swing beside the charge and the gate swing.
+   * - D3
+     - During the edge the expanded path is a loop of its own crossing at 133 MHz or more at 10 mA.
+     - blocks undershoot and overshoot
+     - limit the incremental gain where gm_pass is large, or buffer the gate
+     - design/frozen_cf.sp breaks the first circuit's Cf loop at 1, 3 and 10 uA into each input with the
+       pass device at 1, 5 and 10 mA: -35 to 81 deg, negative at 3 uA (design notes). Not met; every
+       follower circuit fast enough for the input row also oscillated during the edge.
+   * - D4
+     - A low-impedance input idling with gain puts hundreds of uS on the 100 uA loop near 2 MHz.
+     - endangers phase_margin at 100 uA
+     - idle transconductance at most 25 uS at every corner
+     - row deriv_idle_gm (0.04 to 0.27 uS, first circuit); loop and loop_cf at 100 uA and 10 mA.
+   * - D5
+     - Idle output current that moves with the gate voltage shifts FB across the line range.
+     - blocks line_min_input, endangers dc_error
+     - net idle gate current within 10 nA over the gate's range
+     - row deriv_idle_gate_current (at most 4.5 nA, first circuit); line at every corner.
+   * - D6
+     - A link from error_amp's class-AB current into deriv_amp's bias arrives late and stays on during
+       start-up.
+     - endangers undershoot if counted
+     - dropped; the boost must come from Cf's current itself
+     - load_step prints deriv_bias_at_min_ua (the input diode's current where VOUT is lowest: 3.8 uA at
+       slow).
+   * - P1
+     - Proposal: the falling-edge input sits one PMOS VSG below VIN, so a VIN step of 1 V in 1 us passes
+       3 uA through Cf, 15 times the dead zone; VOUT peaked at 1.99 V and latched into a 6 MHz limit
+       cycle at 100 uA in the reviewer's rebuild.
+     - blocks regulation during line steps
+     - reference both inputs to VSS
+     - tried (design/da6.spice): the input holds within 7 mV but the edge response oscillates. No
+       line-step bench is built yet (signoff/pending, line_step); the first circuit's input is also
+       referenced to VIN.
+   * - P2
+     - Proposal: the 200 nA dead zone is set against a 500 nA copy from devices of 1 um2 or less; in 100
+       kit mismatch samples at 3.3 V, 23 (tt) and 39 (ss, -40 C) had a half idling above 100 nA, and one
+       at 1 sigma made the 100 uA loop oscillate.
+     - blocks dc_error, endangers phase_margin
+     - cascoded sources, copies of 4 um2 or more, a dead zone of 5 sigma from a mismatch run
+     - not built; the first circuit's dead zone is covered by deriv_idle_gate_current and by the mismatch
+       rows on the idle gate current.
+   * - P3
+     - Proposal: the 10 kOhm series resistor, not Cf, sets the undershoot; at its peak the Cf plate has
+       moved 117 mV and the input node under 1 mV, and both ways out (more gain, less resistance)
+       oscillate.
+     - blocks undershoot
+     - a buffered gate, or followers compensated at their internal node so that 1 kOhm or less is stable
+     - the deriv_amp bench measures the swing at the Cf plate, not behind a series resistor.
+   * - P4
+     - Proposal: the slow figures were taken at 100 nA of bias, not the half bias of the slow corner
+       (141 mV against 175 mV in the rebuild).
+     - endangers undershoot
+     - run dynamic budgets at the slow corner's own bias
+     - load_step runs the whole circuit with its own bias block; the design notes say that the core
+       testbench does not.
