@@ -2,12 +2,12 @@ CONFIG := signoff/reckon_rail.toml
 PYTHON ?= python3
 # the layout needs the kit's PCells through the klayout module
 PYTHON_EXE ?= python3
-BENCHES := reg iq load_step line loop loop_cf psr startup pd gate_transfer refbuf bias_start sink window sink_loop
+BENCHES := reg iq load_step line loop loop_cf psr startup pd gate_transfer refbuf bias_start sink window sink_loop ratings vin_ramp line_step
 CORNERS := tt slow fast
 STEP_RUNS := build/load_step_fine
 LOAD_STEP_POST ?= benches/post/load_step.py
 
-.PHONY: all build gmid netlists layout layout-png rules sim test signoff corners load-step-fine plots clean
+.PHONY: all build gmid netlists layout layout-png rules sim test signoff corners crossings load-step-fine plots clean
 
 all: build test
 
@@ -43,6 +43,20 @@ corners:
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
+# each block's shortest bench at the crossing corners, three runs at a time; a missed row does not stop
+# the sweep, and every result goes into doc/crossings.rst
+CROSS_BENCHES := bias_start refbuf loop deriv_amp window sink sink_loop reg
+CROSS_CORNERS := slow_cold fast_hot_low slow_passives_bcs fast_passives_wcs
+CROSS_RUNS := build/crossings
+
+crossings:
+	rm -rf $(CROSS_RUNS) && mkdir -p $(CROSS_RUNS)
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out $(CROSS_RUNS)/$$0_$$1 \
+	    > $(CROSS_RUNS)/$$0_$$1.log 2>&1; true'
+	$(PYTHON) sweeps/crossings_table.py $(CROSS_RUNS) --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)" \
+	  --run "commit $$(git describe --always --dirty), $$(date -u +'%Y-%m-%d %H:%M UTC')" > doc/crossings.rst
+
 # load_step at tt as in CI and with its time steps halved and reltol 1e-5; the two must agree within 5 mV
 # signoff sim exits 1 while a row is missed, so its status is ignored and the post-processor judges the runs
 load-step-fine:
@@ -51,18 +65,7 @@ load-step-fine:
 	  run=$$(ls -d $(STEP_RUNS)/spec/load_step/tt_step_halved_$$halved* 2>/dev/null | head -n 1); \
 	  [ -n "$$run" ] || { echo "load_step: no run with step_halved=$$halved"; exit 1; }; \
 	  SIGNOFF_DIR=$$run $(PYTHON) $(LOAD_STEP_POST) > $(STEP_RUNS)/figures_$$halved.txt || exit 1; done
-	@awk -F ' = ' -v coarse=$(STEP_RUNS)/figures_0.txt -v fine=$(STEP_RUNS)/figures_1.txt \
-	  '$$2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { value[FILENAME, $$1] = $$2 } \
-	  END { status = 0; \
-	    for (i = 1; i <= 2; i++) { name = i == 1 ? "undershoot_mv" : "overshoot_mv"; \
-	      if (!((coarse, name) in value) || !((fine, name) in value)) { print name ": missing or not a number"; status = 1; continue } \
-	      difference = value[fine, name] - value[coarse, name]; \
-	      agree = difference <= 5 && difference >= -5; \
-	      printf "%s: %s as run, %s halved, %+.2f mV, %s\n", name, value[coarse, name], value[fine, name], difference, \
-	        agree ? "agree within 5 mV" : "differ by more than 5 mV"; \
-	      if (!agree) status = 1 } \
-	    exit status }' \
-	  $(STEP_RUNS)/figures_0.txt $(STEP_RUNS)/figures_1.txt > $(STEP_RUNS)/agreement.txt; \
+	@$(PYTHON) benches/post/step_agreement.py $(STEP_RUNS)/figures_0.txt $(STEP_RUNS)/figures_1.txt > $(STEP_RUNS)/agreement.txt; \
 	  status=$$?; cat $(STEP_RUNS)/agreement.txt; exit $$status
 
 plots:

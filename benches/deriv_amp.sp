@@ -1,4 +1,6 @@
 reckon-rail deriv_amp block: input swing, transfer, idle transconductance and idle gate current
+* deriv_amp from its schematic, because the drawn core is extracted only as a whole
+.include ../cells/deriv_amp.spice
 .param vin_level={vdd} gate_mid={0.5*vdd+0.2} cf=6p edge_current=10u ramp=50n
 .param edge_drop={edge_current*ramp/cf}
 

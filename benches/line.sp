@@ -10,7 +10,15 @@ iload vout 0 pwl(0 0 30u 0 30.1u 10m)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.gate) v(xdut.fb) v(xdut.xcore.xea.cs)
+
+* the driver sink's drain, xea.cs in the schematic and xea_cs in the flat extracted core
+shell python3 $ROOT/benches/core_probes.py cells.spice --cell ldo_core --instance xdut.xcore --out core_probes.ctl
++ --want sink_drain=net:xea.cs
+* source reads the script as a circuit of its own, which is removed again once its variables are set
+source core_probes.ctl
+remcirc
+save v(vout) v(xdut.gate) v(xdut.fb) $core_saves
+
 tran 20n 200u uic
 let high_early = 1e30
 let high = 1e30
@@ -27,7 +35,7 @@ meas tran low_early avg v(vout) from=180u to=190u
 meas tran low avg v(vout) from=190u to=200u
 meas tran gate_high avg v(xdut.gate) from=62u to=69u
 meas tran gate_low avg v(xdut.gate) from=190u to=200u
-meas tran sink_drain_low avg v(xdut.xcore.xea.cs) from=190u to=200u
+meas tran sink_drain_low avg $sink_drain_probe from=190u to=200u
 if (mid < 1e29) & (high < 1e29) & (low < 1e29) & (high_early < 1e29) & (low_early < 1e29) & (gate_high < 1e29) & (gate_low < 1e29) & (sink_drain_low < 1e29) & (abs(high - high_early) < 0.3m) & (abs(low - low_early) < 0.3m)
   let error_pct = (low - high) / high * 100
   let error_corner_pct = (mid - high) / high * 100

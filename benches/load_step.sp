@@ -29,8 +29,17 @@ rhalved halved 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.gate) i(vload) @n.xdut.xcore.xda.xmpo.nsg13_hv_pmos[ids] @n.xdut.xcore.xda.xmno.nsg13_hv_nmos[ids]
-+ v(xdut.xcore.dn) v(xdut.xcore.up) @n.xdut.xcore.xda.xmpd1.nsg13_hv_pmos[ids]
+
+* deriv_amp's output pair and dn input diode, found by their nets in the ldo_core that is simulated,
+* because an extracted core has its devices renumbered and split per finger
+shell python3 $ROOT/benches/core_probes.py cells.spice --cell ldo_core --instance xdut.xcore --out core_probes.ctl
++ --want isource=sg13_hv_pmos:gate:xda.p3:vin --want isink=sg13_hv_nmos:gate:xda.n3:vss
++ --want bias_dn=sg13_hv_pmos:dn:dn:vin
+* source reads the script as a circuit of its own, which is removed again once its variables are set
+source core_probes.ctl
+remcirc
+save v(vout) v(xdut.gate) i(vload) v(xdut.xcore.dn) v(xdut.xcore.up) $core_saves
+
 let halved = @vhalved[dc]
 let coarse_step = 50n / (1 + halved)
 if halved > 0
@@ -40,12 +49,12 @@ tran $&coarse_step 120u 50u $&coarse_step uic
 let vout = v(vout)
 let gate = v(xdut.gate)
 let iload = i(vload)
-let isource = @n.xdut.xcore.xda.xmpo.nsg13_hv_pmos[ids]
-let isink = @n.xdut.xcore.xda.xmno.nsg13_hv_nmos[ids]
+let isource = $isource_probe
+let isink = $isink_probe
 * derivative inputs, and the dn input's bias current
 let in_dn = v(xdut.xcore.dn)
 let in_up = v(xdut.xcore.up)
-let bias_dn = @n.xdut.xcore.xda.xmpd1.nsg13_hv_pmos[ids]
+let bias_dn = $bias_dn_probe
 wrdata load_step.txt vout gate iload isource isink in_dn in_up bias_dn
 .endc
 .end

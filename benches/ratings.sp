@@ -6,7 +6,6 @@ reckon-rail device ratings: terminal voltages over start-up, enable low, no load
 .param vin_level={vdd} vin_mid={vin_level} vin_final={vin_level} t_line=1 t_line2=2 t_enable=5u
 .param start_load=0 step_low=0 step_high=0 t_up=0.5 t_down=0.6
 .include lib/rail_tb.inc
-.include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
 xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
 
@@ -29,6 +28,8 @@ rtick_down tick_down 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* current tolerance 10 pA as in reg, small against the currents of 2 nA and more in the bias latch
+option abstol=1e-11
 
 * start-up from EN with 10 mA, through EN_LV's rise
 alterparam start_load = 10m

@@ -24,23 +24,27 @@ XMSHIFTP2 shift shift_n VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p 
 XMSWITCHL supply_lo shift_n VIN VIN sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * tail 50 nA, two fingers of the bias diode, vsd 0.27 V at slow cold against vdsat 89 mV
 XMTAILL tail_lo IB supply_lo VIN sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* input pair in its own well, gm/id 24 at tt and 31 at slow cold for 25 nA each
-* weak inversion keeps vsg at 0.73 V, so the tail has headroom at vin 1.6 V
-XMINLU left_lo UV tail_lo tail_lo sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XMINLR first_lo VREF_BUF tail_lo tail_lo sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-* mirror load, gm/id 24 at tt and 18 at fast hot for 25 nA, l 4u for matching
-XMDIOL left_lo left_lo VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMMIRL first_lo left_lo VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* input pair in its own well, 40 um2 each for 1.0 mV sigma across the pair
+* gm/id 32 at tt and 48 at slow cold for 25 nA each, vsg 0.68 V at slow cold leaves the tail
+* headroom at vin 1.6 V
+* the well loads tail_lo and sets the arming time (2.8 us at slow cold), so the pair is kept at this size
+XMINLU left_lo UV tail_lo tail_lo sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMINLR first_lo VREF_BUF tail_lo tail_lo sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* mirror load long and narrow, gm/id 10 at tt and 11 at slow cold for 25 nA against 32 and 48 in the pair
+* its 1.6 mV sigma adds about 0.5 mV at the input, vgs 0.72 V at tt and 0.83 V at slow cold
+XMDIOL left_lo left_lo VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIRL first_lo left_lo VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gain stage against a 25 nA pull-up from one bias finger
-* gain device at a quarter of the mirror's gate area, to keep first_lo light
-XMGAINL alarm_lo first_lo VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gain device at the mirror's w/l and a quarter of its gate area, to keep first_lo light
+XMGAINL alarm_lo first_lo VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMLOADL alarm_lo IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * hysteresis, 1.4 nA always into first_lo and twice that into the diode while alarm_lo is high
 * about 1/19 of a bias finger gives about 2 mV either side at the input at tt
-* switch at minimum width, l 1u because its gate swings to vin
 XMHYSCL first_lo IB supply_lo VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMHYSSL hysteresis_lo IB supply_lo VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
-XMHYSWL hysteresis_lo alarm_lo left_lo VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch wide because its source sits at the mirror's 0.83 V at slow cold, where body effect
+* would otherwise starve the 2.8 nA, l 0.6u is the shortest rated for a gate at vin 3.3 V
+XMHYSWL hysteresis_lo alarm_lo left_lo VSS sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * first_lo is held low while disarmed, so that arming starts from alarm_lo high and never
 * passes a false in-window pulse
 * clamp at minimum size, it only holds the node
@@ -50,15 +54,15 @@ XMCLAMPL first_lo arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.1
 * sizes as in the low comparator
 XMSWITCHH supply_hi shift_n VIN VIN sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTAILH tail_hi IB supply_hi VIN sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMINHR left_hi VREF_BUF tail_hi tail_hi sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XMINHO first_hi OV tail_hi tail_hi sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XMDIOH left_hi left_hi VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMMIRH first_hi left_hi VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMGAINH alarm_hi first_hi VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINHR left_hi VREF_BUF tail_hi tail_hi sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMINHO first_hi OV tail_hi tail_hi sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMDIOH left_hi left_hi VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIRH first_hi left_hi VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGAINH alarm_hi first_hi VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMLOADH alarm_hi IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHYSCH first_hi IB supply_hi VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMHYSSH hysteresis_hi IB supply_hi VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
-XMHYSWH hysteresis_hi alarm_hi left_hi VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHYSWH hysteresis_hi alarm_hi left_hi VSS sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCLAMPH first_hi arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamps: with EN low VOUT is held at 0 V, so arm_b is dead and the level shifter and the

@@ -145,6 +145,33 @@ Supply rejection at the limit
    let the derivative loop break into a limit cycle at 10 mA, even with 2 or 3 pF left on the gate. Fix:
    the capacitor stays on the gate and the driver's mirror ratio was raised from 2 to 3, which gave 43 dB.
 
+No-load ringing
+   Symptom: with EN high and no load, reg at tt did not settle within 80 us. VOUT rings at about
+   42 kHz, about 9 mV either side at first, and still about 1.5 mV either side after 590 us (extracted
+   core before the deriv_amp wiring fix). Cause: with only the divider's current the pass device's
+   transconductance is tiny, so the output pole falls to tens of kilohertz and meets the error
+   amplifier's dominant pole. The rows are specified from 100 uA, where the phase-margin row is met.
+   Fix: none in the circuit. The bench runs 300 us at no load and reports the highest output after
+   60 us as the unloaded output (row vout_no_load): 1.2087 V at tt, 1.2206 V at slow and 1.2213 V at
+   fast (extracted core, signoff sim reg --at iload=0, 2026-12-24), with the averages of the last two
+   10 us windows still 3.7 mV apart at tt.
+
+Reference buffer
+----------------
+
+Offset of the buffer and the error amplifier
+   Symptom: over 16 mismatch samples at tt (schematic of ref_buffer, bench offset), the offset of
+   ref_buffer and error_amp together reached -14.4 mV at 3 sigma against 13 mV, with ref_buffer alone
+   at 4.32 mV sigma. Cause: the first-stage NMOS mirror, 2u/4u at gm/id 19, brought its threshold
+   mismatch to the input at 0.86 of the input pair's weight, and the pair had 16 um2 of gate. Fix: the
+   mirror at 2u/16u (gm/id 12), the pair at 16u/2u, the second stage at 1u/4u to keep the mirror's
+   current density without loading stage1, and Rz at 714 kOhm to keep the zero in the left half-plane.
+   ref_buffer's sigma fell to 1.83 mV and the pair's to 2.7 mV (3 sigma -9.5 mV). Phase margin 74.6,
+   84.7 and 60.6 deg at tt, slow and fast. Attempts: the second stage lengthened to 4u/16u instead of
+   narrowed gave 36.9, 41.8 and 30.9 deg, because 164 fF of gate on stage1 and Rz below 1/gm put the
+   zero in the right half-plane; the second stage kept at 4u/4u gave 72.6 to 61.7 deg but a systematic
+   offset of -0.13 mV at fast; Rz at 586 kOhm sat just under 1/gm at fast.
+
 Bias
 ----
 
@@ -190,6 +217,24 @@ Output above 1.32 V while the bias starts (open)
    nothing pulls it to VIN. Not fixed yet: a gate pull-up held while the start-up detector is high is
    the next step; no row of the specification measures a VIN ramp with EN high, and the startup bench
    raises EN after VIN.
+
+Window comparator
+-----------------
+
+Threshold mismatch
+   Symptom: over 16 mismatch samples at tt (schematic of window_comp), the thresholds reached -2.41%
+   (under-voltage) and -3.06% (over-voltage) at mean and 3 sigma, against 1.2%. Cause: the mirror
+   loads in weak inversion had the same gm as the 10u/2u input pair, so their threshold mismatch added
+   in full. Samples with more than about 15 mV of offset at the divider top also crossed on the bench's
+   fast ramp segments, which inflated their error and their hysteresis (21 to 41 mV instead of 11 mV).
+   Fix: the mirror at 1u/40u (gm/id 10), the pair at 20u/2u, the gain device at 0.5u/20u to keep the
+   mirror's current density, and the hysteresis switch at 4u/0.6u so that it still conducts at slow
+   cold. The rows then read -0.35% and +0.67% (sigma 0.10% and 0.22%), the single-corner errors stay
+   within 0.13% at tt, slow and fast, and the decision time rose from 1.9 to 3.9 us at tt. Attempts: a
+   40u/2u pair left OK_HI at 0.32 V 25 us after arming, because of the pair's well capacitance on the
+   tail; a 0.5u/40u mirror with the old 0.5u/1u switch left the switch off at slow (its source at the
+   mirror's 0.91 V), so the always-on 1.4 nA became an offset of 0.38%; a 2u/1u switch gave only
+   2.47 mV of hysteresis at slow.
 
 Benches and tools
 -----------------
@@ -293,3 +338,22 @@ Wide-metal spacing and shielding
    check until KLayout's shielding was turned off, because a wide neighbour's own edge hides it. The
    script runs with shielding off. Whether the kit's DRC deck, which uses the same kind of check, misses
    such a gap was not tested.
+
+Wiring coupled the derivative amplifier's inputs to its mirrors
+   Symptom: with the extracted ldo_core in the load_step bench at tt, VOUT fell 568 mV and then rose
+   1160 mV on the rising load edge, with 27 crossings of the settling band and 1.28 V of swing on the
+   inputs; the same bench on the schematic gave 207/126 mV. Cause: the extraction's wire capacitors
+   among deriv_amp's nets. The input tracks (IN_DN, IN_UP) ran 0.4 um from the mirror diode nodes N3
+   and P3 in the rows' track channels (IN_DN to N3 14.8 fF, IN_DN to P3 8.1 fF, IN_UP to N3 8.0 fF,
+   IN_UP to P3 7.9 fF), and the DN and UP bus lines ran side by side (IN_DN to IN_UP 15.6 fF). Runs of
+   the tt bench with capacitors removed from a copy of the extracted netlist: all 19 among deriv_amp's
+   nets removed, 230/131 mV; only IN_DN to P3 and IN_UP to N3 removed, 267/213 mV; only IN_DN to IN_UP,
+   IN_DN to N3 and IN_UP to P3 removed, 259/183 mV; those to NB, SN and SP removed, still oscillating.
+   A few femtofarads matter beside 6 pF of Cf because the derivative loop already sits near a relay
+   limit cycle during the edge (see 'Edge response sensitive to the solver path'); the mechanism was not
+   analysed further. Fix: the layout script orders each row's tracks with an input outermost and its
+   region's supply beside it, puts the inputs' spines at the two ends of the channel beside VSS and
+   VIN, and runs the CF bus line between DN and UP. Extracted couplings after the fix: each input to N3
+   or P3 under 0.35 fF, IN_DN to IN_UP 2.1 fF. load_step at tt on the extracted core then gave
+   276.9/149.7 mV, 2 crossings and 262 mV of input swing (signoff sim, 2026-12-24); the load-step rows
+   stay unmet.

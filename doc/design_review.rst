@@ -65,8 +65,8 @@ Findings
      - deriv_amp's idle outputs mismatch by up to 250 nA at 3 sigma, which the model leaves out.
      - endangers dc_error
      - class-B idle; the model adds the gate current over error_amp's transconductance
-     - none yet: the model is not built. deriv_amp's outputs idle in their dead zone, so the imbalance is
-       leakage only at the typical corner; a mismatch run comes with the model.
+     - the row deriv_idle_mismatch (bench deriv_idle, 16 mismatch samples at tt, at most 50 nA at
+       3 sigma) on the extracted core. The model, which must add the term to the DC error, is not built.
    * - R8
      - Samples 6 us after each edge and a 42-unit divider at -4.55% reject good parts.
      - false rejects
@@ -90,12 +90,14 @@ Findings
      - sg13_hv wherever a VIN-domain node drives a gate, with L of 0.5 um (PMOS) and 0.6 um (NMOS) at 3.3 V
      - the ratings bench (benches/ratings.sp, benches/post/ratings.py) counts devices past the kit's limits
        over start-up, both unloaded states and a load edge at every corner, as the row device_ratings. It
-       finds 66 at fast (signoff/pending). The self-test transient is not built, so it is not covered.
+       finds 96 at fast on the extracted core (signoff/pending). The self-test transient is not built, so
+       it is not covered.
    * - R12
      - Pass leakage at ff and 125 C exceeds the divider's current, so an unloaded output rises.
      - stretch row unmet; no-load range
      - regulation specified from 100 uA; no-load output recorded
-     - pd at 125 C at every corner prints iin_na and vout_off_v. reg at iload 0 at fast (signoff sim, schematic, 2026-12-24) gave VOUT = 1.2213 V, 23 mV above its loaded value.
+     - pd at 125 C at every corner prints iin_na and vout_off_v. The row vout_no_load runs reg with no
+       load at every corner and takes the highest output from 60 us to 300 us, at most 1.27 V.
    * - S1
      - Take ff, 125 C, VIN 3.3 V, EN low and no load: pass leakage of 0.6 uA or more lifts VOUT to 1.8 V
        or more through the 3 MOhm divider and overstresses the thin-oxide cells on VOUT; with EN high and
@@ -104,8 +106,9 @@ Findings
      - a pull-down on VOUT while EN is low and a shunt above about 1.27 V with EN high; rating check in both
        unloaded states
      - the bias block pulls VOUT to ground while EN is low, and pd prints vout_off_v (under 0.3 mV at
-       every corner). The rating check runs over both unloaded states (device_ratings). The shunt with EN
-       high is not built, and reg at iload 0 at fast gave 1.2213 V (see R12 and signoff/pending).
+       every corner). The rating check runs over both unloaded states (device_ratings). With EN high the
+       row vout_no_load covers the case. It is met at every corner on the extracted core, so the shunt
+       was not built. The figures are in the README's results table.
    * - S2
      - A part whose load_sink is dead or stays at code 1 holds 1.2 V at almost no load, so both OK outputs
        are high in every window and PASS is latched at 1.

@@ -31,8 +31,9 @@ SIDE_GAP = 1.0
 REGION_GAP = 3.0
 
 # top-level nets, in bus order from the blocks up to the capacitors
+# CF runs between DN and UP: side by side they coupled the two inputs of the derivative amplifier
 BUS_NETS = ["VSS", "VIN", "EN_VIN", "EN_N", "IB_EA", "IB_DA", "VREF_BUF", "FB", "VOUT",
-            "GATE", "CZ", "DN", "UP", "CF"]
+            "GATE", "CZ", "DN", "CF", "UP"]
 
 # mim units per capacitor (rows, columns); the unit side follows from the schematic's area
 MIM_UNITS = (2, 2)
@@ -206,10 +207,14 @@ def terminal_stub(cell, unit, x, track_y):
 # a block: regions of rows inside tap ladders, with its nets' spines in a channel on the right
 
 class Block:
-    def __init__(self, cell, regions, supply, external):
+    def __init__(self, cell, regions, supply, external, spine_order=None, track_order=None):
         """regions: (kind, rows) from the bottom up, kind n (ptap, thick oxide), p (ntap in NWell)
-        or r (ptap, resistors); rows: lists of units from left to right"""
-        self.cell, self.external = cell, external
+        or r (ptap, resistors); rows: lists of units from left to right; spine_order: the nets'
+        spines from left to right, by default internal nets first, each group by name;
+        track_order: {(kind, row): (lower, upper)}, a row's tracks from the rung up to the devices
+        below them and from the devices up above them, where the region's supply may be added as a shield"""
+        self.cell, self.external, self.spine_order = cell, external, spine_order
+        self.track_order = track_order or {}
         self.tracks = {}
         y = 0.0
         tgo = []
@@ -217,8 +222,9 @@ class Block:
             width = max(sum(u.width for u in row) + UNIT_GAP * (len(row) - 1) for row in rows)
             left, right = 0.0, width + 2 * SIDE_GAP + 2 * TAP
             rungs = [y]
-            for row in rows:
-                y = self.draw_row(row, rungs[-1] + TAP, TAP + SIDE_GAP, kind)
+            for index, row in enumerate(rows):
+                y = self.draw_row(row, rungs[-1] + TAP, TAP + SIDE_GAP, kind,
+                                  self.track_order.get((kind, index)), supply[kind])
                 rungs.append(y)
             self.draw_ladder(left, right, rungs, kind)
             # the ladder meets its supply's spine along the bottom rung and wherever a supply track crosses it
@@ -240,9 +246,17 @@ class Block:
         self.top = y - REGION_GAP
         self.draw_spines()
 
-    def draw_row(self, units, rung_top, x, kind):
+    def draw_row(self, units, rung_top, x, kind, order, shield):
         lower = list(dict.fromkeys(n for u in units for _, n in u.terminals))
         upper = list(dict.fromkeys(u.gate for u in units if u.gate))
+        if order is not None:
+            for wanted, given in zip((lower, upper), order):
+                if len(set(given)) != len(given) or not set(wanted) <= set(given) \
+                        or set(given) - set(wanted) - {shield}:
+                    raise SystemExit(f"ldo_core.py: track order {' '.join(given)} does not name the row's "
+                                     f"nets {' '.join(wanted)} and at most its supply {shield}")
+            lower, upper = list(order[0]), list(order[1])
+        left = x
         y0 = snap(rung_top + 0.6 + TRACK * len(lower))
         lower_y = {net: snap(y0 - TRACK * (k + 1)) for k, net in enumerate(reversed(lower))}
         height = max(u.height for u in units)
@@ -257,6 +271,10 @@ class Block:
                 if unit.gate:
                     self.note(unit.gate, upper_y[unit.gate], centre)
             x = snap(x + unit.width + UNIT_GAP)
+        # a shield track with no terminal runs from the row's left end to its spine
+        for net, y in list(lower_y.items()) + list(upper_y.items()):
+            if not any(track[0] == y for track in self.tracks.get(net, [])):
+                self.note(net, y, left)
         if kind == "p":
             mos = [u for u in units if u.kind == "pmos"]
             rect(self.cell, "psd", mos[0].x - 0.18, y0 - 0.4, mos[-1].x + mos[-1].width + 0.18, y0 + height + 0.8)
@@ -294,6 +312,11 @@ class Block:
 
     def draw_spines(self):
         nets = sorted(self.tracks, key=lambda n: (n in self.external, n))
+        if self.spine_order is not None:
+            if sorted(self.spine_order) != sorted(nets):
+                raise SystemExit(f"ldo_core.py: spine order {' '.join(self.spine_order)} does not name "
+                                 f"the block's nets {' '.join(nets)}")
+            nets = list(self.spine_order)
         x0 = self.right + 1.5
         self.spines = {}
         for k, net in enumerate(nets):
@@ -411,6 +434,22 @@ DERIV_AMP = [
 ]
 
 
+# spines from left to right: the inputs at the two ends, each beside a supply, and each output
+# mirror's diode node (N3, P3) away from both inputs; side by side at 0.4 um, the inputs and the
+# diode nodes closed a loop through the wiring that made the derivative loop oscillate (design notes)
+DERIV_AMP_SPINES = ["IN_DN", "VSS", "N3", "SN", "NB", "EN_N", "GATE", "EN_VIN", "IB", "SP", "P3", "VIN", "IN_UP"]
+
+
+# each row's tracks (from the rung up below the devices, from the devices up above them): an input
+# (IN_DN, IN_UP) runs outermost with its region's supply beside it, away from the diode nodes N3 and P3
+DERIV_AMP_TRACKS = {
+    ("n", 0): (["IN_DN", "VSS", "NB", "N3"], ["NB", "EN_N"]),
+    ("n", 1): (["IN_UP", "VSS", "SN", "N3", "GATE", "P3"], ["N3", "VSS", "IN_UP"]),
+    ("p", 0): (["IN_UP", "VIN", "IB", "NB", "P3"], ["IB", "EN_VIN"]),
+    ("p", 1): (["IN_DN", "VIN", "N3", "SP", "P3", "GATE"], ["P3", "VIN", "IN_DN"]),
+}
+
+
 def deriv_amp(kit, cell, external):
     _, devices = read_subckt("deriv_amp")
     wrong = []
@@ -430,7 +469,8 @@ def deriv_amp(kit, cell, external):
         regions.setdefault(region, {}).setdefault(row, []).append((column, Unit(kit, kind, w, l, ng, nets)))
     ordered = [(k, [[u for _, u in sorted(regions[k][r], key=lambda e: e[0])] for r in sorted(regions[k])])
                for k in "rnp" if k in regions]
-    return Block(cell, ordered, {"n": "VSS", "r": "VSS", "p": "VIN"}, external)
+    return Block(cell, ordered, {"n": "VSS", "r": "VSS", "p": "VIN"}, external, DERIV_AMP_SPINES,
+                 DERIV_AMP_TRACKS)
 
 
 # capacitors: equal square units, bottom plates on Metal5 and top plates on TopMetal1, each

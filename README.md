@@ -53,11 +53,16 @@ are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-    make sim      # the reg and load_step benches at the typical corner
-    make test     # the measurement tests (pytest); .ci/run calls this
-    make signoff  # the whole sign-off, every bench at every corner
-    make corners  # every bench at each corner, one at a time
-    make plots    # the datasheet's plots from the last sign-off run
+    make build           # gm/ID tables, the divider netlist and the ldo_core layout (build/)
+    make layout-png      # doc/ldo_core_layout.png from the drawn core
+    make rules           # the wide-metal and LU.b rule script on the drawn core
+    make sim             # the reg and load_step benches at the typical corner
+    make test            # the measurement tests (pytest); .ci/run calls this
+    make signoff         # the whole sign-off, every bench at every corner
+    make corners         # every bench at each corner, one at a time
+    make crossings       # each block's shortest bench at the crossing corners, into doc/crossings.rst
+    make load-step-fine  # load_step at tt against its run with halved steps, within 5 mV
+    make plots           # the datasheet's plots from the last sign-off run
 
 ## Tools
 
