@@ -152,9 +152,9 @@ No-load ringing
    transconductance is tiny, so the output pole falls to tens of kilohertz and meets the error
    amplifier's dominant pole. The rows are specified from 100 uA, where the phase-margin row is met.
    Fix: none in the circuit. The bench runs 300 us at no load and reports the highest output after
-   60 us as the unloaded output (row vout_no_load): 1.2087 V at tt, 1.2206 V at slow and 1.2213 V at
-   fast (extracted core, signoff sim reg --at iload=0, 2026-12-24), with the averages of the last two
-   10 us windows still 3.7 mV apart at tt.
+   60 us as the unloaded output (row vout_no_load): 1.2095 V at tt, 1.2226 V at slow and 1.2214 V at
+   fast (extracted ldo_core, CI run of 2026-12-24 in the README). In a run at tt the averages of the
+   last two 10 us windows were still 3.7 mV apart.
 
 Reference buffer
 ----------------
@@ -235,6 +235,26 @@ Threshold mismatch
    tail; a 0.5u/40u mirror with the old 0.5u/1u switch left the switch off at slow (its source at the
    mirror's 0.91 V), so the always-on 1.4 nA became an offset of 0.38%; a 2u/1u switch gave only
    2.47 mV of hysteresis at slow.
+
+Mismatch
+--------
+
+Sigmas for the model
+   16 fixed-seed mismatch samples at tt, extracted ldo_core and the other blocks' schematics, from the
+   CI run of the commit that resized ref_buffer and window_comp (2026-12-24). The DC-error model takes
+   its sigmas from this table.
+
+   ==========================================  ===========  ===========
+   figure (bench)                              mean         sigma
+   ==========================================  ===========  ===========
+   VOUT at 10 mA (reg)                         1.1981 V     4.84 mV
+   ref_buffer offset (offset)                  0.09 mV      1.83 mV
+   error_amp offset (offset)                   -1.44 mV     2.20 mV
+   ref_buffer and error_amp together (offset)  -1.35 mV     2.70 mV
+   deriv_amp net idle gate current             0.09 nA      0.362 nA
+   under-voltage threshold error (window)      -0.052%      0.100%
+   over-voltage threshold error (window)       0.005%       0.223%
+   ==========================================  ===========  ===========
 
 Benches and tools
 -----------------
