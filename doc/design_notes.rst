@@ -240,9 +240,10 @@ Mismatch
 --------
 
 Sigmas for the model
-   16 fixed-seed mismatch samples at tt, extracted ldo_core and the other blocks' schematics, from the
-   CI run of the commit that resized ref_buffer and window_comp (2026-12-24). The DC-error model takes
-   its sigmas from this table.
+   16 fixed-seed mismatch samples at tt, from the CI run of the commit that resized ref_buffer and
+   window_comp (2026-12-24). reg simulates the whole circuit with the extracted ldo_core; offset,
+   deriv_idle and window simulate their blocks' schematics. The DC-error model takes its sigmas from
+   this table.
 
    ==========================================  ===========  ===========
    figure (bench)                              mean         sigma
@@ -376,4 +377,6 @@ Wiring coupled the derivative amplifier's inputs to its mirrors
    VIN, and runs the CF bus line between DN and UP. Extracted couplings after the fix: each input to N3
    or P3 under 0.35 fF, IN_DN to IN_UP 2.1 fF. load_step at tt on the extracted core then gave
    276.9/149.7 mV, 2 crossings and 262 mV of input swing (signoff sim, 2026-12-24); the load-step rows
-   stay unmet.
+   stay unmet. The removals above were made on copies of the tt run folder with its netlist edited;
+   design/strip_couplings.py repeats the method by net pair. On the fixed layout, removing every coupling
+   left among deriv_amp's nets gives 256.1/171.3 mV, so what remains moves the figures by about 20 mV.

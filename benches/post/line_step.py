@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_wrdata, window  # noqa: E402
 
 SETTLE_WINDOW = 5e-6
 SETTLE_PP = 2e-3
@@ -44,13 +44,6 @@ def steps(time, vin):
         eighth = (second - first) / 8
         spans.append((first - eighth, second + eighth))
     return spans
-
-
-def window(time, start, stop):
-    part = (time >= start) & (time <= stop)
-    if np.count_nonzero(part) < 3:
-        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
-    return part
 
 
 def settled(time, vout, at, what):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_wrdata, window  # noqa: E402
 
 SETTLE_WINDOW = 5e-6
 SETTLE_PP = 2e-3
@@ -32,13 +32,6 @@ def edges(time, load):
     if not falls[0] > rises[0]:
         raise MeasureError("the load falls before it rises")
     return time[rises[0]], time[falls[0]]
-
-
-def window(time, start, stop):
-    part = (time >= start) & (time <= stop)
-    if np.count_nonzero(part) < 3:
-        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
-    return part
 
 
 def settled(time, vout, at, what):

@@ -48,6 +48,13 @@ def read_wrdata(path, vectors):
     return data[:, 0], [columns[name.lower()] for name in vectors]
 
 
+def window(time, start, stop):
+    part = (time >= start) & (time <= stop)
+    if np.count_nonzero(part) < 3:
+        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return part
+
+
 def tian_loop_gain(vx, vy, iv, injected=1.0):
     """Return ratio at a break between a driver node x and a load node y.
 

@@ -25,31 +25,66 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-Schematic simulation (no layout is drawn yet), from `signoff run signoff/reckon_rail.toml` on the tree
-of the commit "Static start-up leaker in its own wells; power-down clamps", the run of 2026-12-24 at
-10:32 UTC (verdict SIGNOFF OPEN, every failed row listed in `signoff/pending`). Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and
-capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst over the corners listed.
+From the CI run of commit 68c314a on a clean clone with an empty HOME (2026-12-24, started 21:10 UTC;
+`.ci/run` wall time 971 s, against an aim of 15 min). `signoff run signoff/reckon_rail.toml` gave
+SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave
+SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught). The whole-circuit benches simulate
+ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn layout with wire capacitance, and
+every other block from its schematic. The block benches refbuf, window, sink, sink_loop, bias_start,
+deriv_amp, deriv_idle and offset simulate their blocks' schematics. Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors
+and capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst over the corners listed.
 
-| row | limit | result | corners | status |
-|---|---|---|---|---|
-| vout_typ | 1.164 to 1.236 V | 1.1979 to 1.1980 V | tt | met |
-| vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1965 to 1.1988 V | tt, slow, fast | met |
-| ground_current at 10 mA | at most 6 uA | 4.82 uA | tt | met |
-| undershoot | at most 120 mV | 278 mV | tt, slow, fast | unmet, pending |
-| overshoot | at most 120 mV | 161 mV | tt, slow, fast | unmet, pending |
-| line_min_input | within 1% | 0.17% | tt, slow, fast | met |
-| phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.9 deg | tt, slow, fast | met |
-| psr_1khz at 10 mA | at least 40 dB | 40.7 dB | tt, slow, fast | met |
-| startup_time | at most 20 us | 14.7 us | tt, slow, fast | met |
-| startup_peak | at most 1.32 V | 1.1993 V | tt, slow, fast | met |
-| refbuf_phase_margin | at least 45 deg | 71.8 deg | tt, slow, fast | met |
-| bias_startup | at most 10 us | 1.91 us | tt, slow, fast | met |
-| pd_current at 125 C (stretch) | at most 100 nA | 206 nA (fast); 71 nA at tt | tt, slow, fast | stretch, unmet |
-| dc_error, noise_agreement | model rows | not built | | pending |
-| selftest_pass, logic, flow | self-test rows | not built | | pending |
+Rows of the specification:
 
-The datasheet and its plots are not written yet. Rows not met and parts not built
-are listed in `signoff/pending`, which CI prints.
+| row | limit | result | corners | netlist | status |
+|---|---|---|---|---|---|
+| vout_typ | 1.164 to 1.236 V | 1.1979 to 1.1980 V | tt | extracted core | met |
+| vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1965 to 1.1989 V | tt, slow, fast | extracted core | met |
+| ground_current at 10 mA | at most 6 uA | 4.82 uA | tt | extracted core | met |
+| undershoot | at most 120 mV | 340 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| overshoot | at most 120 mV | 170 mV (150 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| line_min_input | within 1% | 0.17% | tt, slow, fast | extracted core | met |
+| phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
+| core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
+| psr_1khz at 10 mA | at least 40 dB | 40.8 dB | tt, slow, fast | extracted core | met |
+| startup_time | at most 20 us | 16.8 us | tt, slow, fast | extracted core | met |
+| startup_peak | at most 1.32 V | 1.2001 V | tt, slow, fast | extracted core | met |
+| refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
+| bias_startup | at most 10 us | 1.91 us | tt, slow, fast | schematic | met |
+| pd_current at 125 C (stretch) | at most 100 nA | 205 nA (71 at tt) | tt, slow, fast | extracted core | stretch, unmet |
+| dc_error, noise_agreement | model rows | not built | | | pending |
+| selftest_pass, logic, flow | self-test rows | not built | | | pending |
+
+The project's own rows:
+
+| row | limit | result | corners | netlist | status |
+|---|---|---|---|---|---|
+| sink_accuracy | at most 15% | 9.36% | tt, slow, fast | schematic | met |
+| window_lo_threshold, window_hi_threshold | within 0.2% | -0.115%, 0.128% | tt, slow, fast | schematic | met |
+| window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 9.3 uV | tt, slow, fast | schematic | met |
+| sink_loop_phase_margin | at least 45 deg | 79.1 deg | tt, slow, fast | schematic | met |
+| deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -30.0 dB | tt, slow, fast | extracted core | met |
+| fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
+| gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
+| enlv_delay | at least 22 us | 24.3 us | tt, slow, fast | schematic | met |
+| ringing_flag | at most 0 | 1 | tt, slow, fast | extracted core | unmet, pending |
+| deriv_input_swing | at most 10 mV | 84.9 mV | tt, slow, fast | schematic | unmet, pending |
+| deriv_transfer_monotonic | at most 0 | 0 | tt, slow, fast | schematic | met |
+| deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
+| deriv_idle_gm | at most 25 uS | 0.27 uS | tt, slow, fast | schematic | met |
+| deriv_idle_gate_current | within 10 nA | 4.47 nA | tt, slow, fast | schematic | met |
+| device_ratings | at most 0 | 97 at fast (1 at tt, 0 at slow) | tt, slow, fast | extracted core | unmet, pending |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1835 to 1.2126 V | tt | extracted core | met |
+| deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 1.18 nA | tt | schematic | met |
+| window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.35%, 0.67% | tt | schematic | met |
+| offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
+| vout_no_load | at most 1.27 V | 1.2226 V | tt, slow, fast | extracted core | met |
+| vin_ramp_peak | at most 1.32 V | 1.929 V (1.726 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
+
+The corner crossings (slow and cold, fast and hot at 1.6 V, passives against transistors) are run outside
+CI by `make crossings`, and their results are in `doc/crossings.rst`. The datasheet and its plots are not
+written yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
