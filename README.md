@@ -25,8 +25,8 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 68c314a on a clean clone with an empty HOME (2026-12-24, started 21:10 UTC;
-`.ci/run` wall time 971 s, against an aim of 15 min). `signoff run signoff/reckon_rail.toml` gave
+From the CI run of commit 1780428 on a clean clone with an empty HOME (2026-12-24, started 22:09 UTC;
+`.ci/run` wall time 984 s, against an aim of 15 min). The run of 68c314a gave the same figures in 971 s. `signoff run signoff/reckon_rail.toml` gave
 SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave
 SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught). The whole-circuit benches simulate
 ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn layout with wire capacitance, and
