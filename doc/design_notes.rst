@@ -240,8 +240,8 @@ Mismatch
 --------
 
 Sigmas for the model
-   16 fixed-seed mismatch samples at tt, from the CI run of the commit that resized ref_buffer and
-   window_comp (2026-12-24). reg simulates the whole circuit with the extracted ldo_core; offset,
+   16 fixed-seed mismatch samples at tt, from the CI run of 68c314a (2026-12-24, the same figures in
+   the run of 1780428). reg simulates the whole circuit with the extracted ldo_core; offset,
    deriv_idle and window simulate their blocks' schematics. The DC-error model takes its sigmas from
    this table.
 
