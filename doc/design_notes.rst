@@ -145,6 +145,15 @@ Supply rejection at the limit
    let the derivative loop break into a limit cycle at 10 mA, even with 2 or 3 pF left on the gate. Fix:
    the capacitor stays on the gate and the driver's mirror ratio was raised from 2 to 3, which gave 43 dB.
 
+Line step (open)
+   Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of
+   68c314a). As VIN steps from 2.3 V to 3.3 V in 1 us, VOUT rises about 520 mV at tt; as VIN falls, VOUT
+   drops to about 0.2 V and takes about 20 us to recover. Cause: the PMOS pass gate must move with VIN
+   within the edge, and neither error_amp nor the derivative amplifier, whose inputs see only VOUT, can
+   slew the gate that far in 1 us. Fix: none yet. A gate path referenced to VIN is an architecture
+   change that must be reviewed before it is built; the second circuit's review (P1) showed how such an
+   input passes Cf dVIN/dt into the amplifier.
+
 No-load ringing
    Symptom: with EN high and no load, reg at tt did not settle within 80 us. VOUT rings at about
    42 kHz, about 9 mV either side at first, and still about 1.5 mV either side after 590 us (extracted
@@ -167,7 +176,10 @@ Offset of the buffer and the error amplifier
    mirror at 2u/16u (gm/id 12), the pair at 16u/2u, the second stage at 1u/4u to keep the mirror's
    current density without loading stage1, and Rz at 714 kOhm to keep the zero in the left half-plane.
    ref_buffer's sigma fell to 1.83 mV and the pair's to 2.7 mV (3 sigma -9.5 mV). Phase margin 74.6,
-   84.7 and 60.6 deg at tt, slow and fast. Attempts: the second stage lengthened to 4u/16u instead of
+   84.7 and 60.6 deg at tt, slow and fast (CI run of 68c314a). The figures before the fix and of the
+   attempts come from signoff sim of the benches offset (tt, 16 samples) and refbuf (tt, slow, fast) on
+   the tree of 1c59c9c with only ref_buffer's sizes changed as stated; the attempts' netlists were not
+   kept. Attempts: the second stage lengthened to 4u/16u instead of
    narrowed gave 36.9, 41.8 and 30.9 deg, because 164 fF of gate on stage1 and Rz below 1/gm put the
    zero in the right half-plane; the second stage kept at 4u/4u gave 72.6 to 61.7 deg but a systematic
    offset of -0.13 mV at fast; Rz at 586 kOhm sat just under 1/gm at fast.
@@ -215,8 +227,9 @@ Output above 1.32 V while the bias starts (open)
    Symptom: with EN high while VIN ramps in 2 us, VOUT rose to 1.5 V and stayed there for about 50 us at
    tt until the static start-up brought the bias up. Cause: the gate starts at ground and, with no bias,
    nothing pulls it to VIN. Not fixed yet: a gate pull-up held while the start-up detector is high is
-   the next step; no row of the specification measures a VIN ramp with EN high, and the startup bench
-   raises EN after VIN.
+   the next step, an architecture change that must be reviewed first. The row vin_ramp_peak (bench
+   vin_ramp) now measures the case: 1.726 V at tt, 1.929 V at fast and 1.199 V at slow, above 1.32 V
+   for 58 us at tt (extracted core, CI run of 68c314a).
 
 Window comparator
 -----------------
@@ -230,7 +243,10 @@ Threshold mismatch
    Fix: the mirror at 1u/40u (gm/id 10), the pair at 20u/2u, the gain device at 0.5u/20u to keep the
    mirror's current density, and the hysteresis switch at 4u/0.6u so that it still conducts at slow
    cold. The rows then read -0.35% and +0.67% (sigma 0.10% and 0.22%), the single-corner errors stay
-   within 0.13% at tt, slow and fast, and the decision time rose from 1.9 to 3.9 us at tt. Attempts: a
+   within 0.13% at tt, slow and fast (CI run of 68c314a), and the decision time rose from 1.9 to 3.9 us
+   at tt. The figures before the fix and of the attempts come from signoff sim of the window bench (tt
+   with 16 samples, slow, fast) on the tree of 1c59c9c with only window_comp's sizes changed as stated;
+   the attempts' netlists were not kept. Attempts: a
    40u/2u pair left OK_HI at 0.32 V 25 us after arming, because of the pair's well capacitance on the
    tail; a 0.5u/40u mirror with the old 0.5u/1u switch left the switch off at slow (its source at the
    mirror's 0.91 V), so the always-on 1.4 nA became an offset of 0.38%; a 2u/1u switch gave only
@@ -330,6 +346,19 @@ Line test enable
    Symptom: VOUT read 1.68 V at VIN 3.3 V. Cause: EN was held at 1.6 V, which is at the EN buffer's
    threshold at 3.3 V. Fix: EN follows VIN in the line test.
 
+Rows whose bench sets its own supply
+   Symptom: the first CI run with the line-step row ended in SIGNOFF FAIL, because signoff refused
+   gate_window and line_step_deviation: their decks never use the corner's supply. Cause: gate_transfer
+   holds VIN at 1.6 V and line_step steps VIN between 2.3 V and 3.3 V at every corner, by design, and
+   the rows gave no reason. Fix: each row states its reason, as fb_gate_gain already did.
+
+Rating check stopped at fast
+   Symptom: the ratings bench at fast stopped in its load-step transient with "timestep too small" at
+   29.4 us on vref, with the extracted core while its derivative loop still oscillated (see Layout).
+   Fix: the current tolerance was raised to 10 pA as in reg, and the wiring fix removed the
+   oscillation; the bench then ran at every corner (CI run of 68c314a). Which of the two cleared the
+   stop was not isolated.
+
 Layout
 ------
 
@@ -367,7 +396,8 @@ Wiring coupled the derivative amplifier's inputs to its mirrors
    among deriv_amp's nets. The input tracks (IN_DN, IN_UP) ran 0.4 um from the mirror diode nodes N3
    and P3 in the rows' track channels (IN_DN to N3 14.8 fF, IN_DN to P3 8.1 fF, IN_UP to N3 8.0 fF,
    IN_UP to P3 7.9 fF), and the DN and UP bus lines ran side by side (IN_DN to IN_UP 15.6 fF). Runs of
-   the tt bench with capacitors removed from a copy of the extracted netlist: all 19 among deriv_amp's
+   the tt bench (load_step, layout script as at commit f0c786b, extracted with the core in every bench as
+   in 1c59c9c) with capacitors removed from a copy of the extracted netlist: all 19 among deriv_amp's
    nets removed, 230/131 mV; only IN_DN to P3 and IN_UP to N3 removed, 267/213 mV; only IN_DN to IN_UP,
    IN_DN to N3 and IN_UP to P3 removed, 259/183 mV; those to NB, SN and SP removed, still oscillating.
    A few femtofarads matter beside 6 pF of Cf because the derivative loop already sits near a relay
@@ -376,7 +406,8 @@ Wiring coupled the derivative amplifier's inputs to its mirrors
    region's supply beside it, puts the inputs' spines at the two ends of the channel beside VSS and
    VIN, and runs the CF bus line between DN and UP. Extracted couplings after the fix: each input to N3
    or P3 under 0.35 fF, IN_DN to IN_UP 2.1 fF. load_step at tt on the extracted core then gave
-   276.9/149.7 mV, 2 crossings and 262 mV of input swing (signoff sim, 2026-12-24); the load-step rows
+   276.9/149.7 mV, 2 crossings and 262 mV of input swing (signoff sim at 1c59c9c, 2026-12-24, and the
+   same in the CI run of 68c314a); the load-step rows
    stay unmet. The removals above were made on copies of the tt run folder with its netlist edited;
    design/strip_couplings.py repeats the method by net pair. On the fixed layout, removing every coupling
    left among deriv_amp's nets gives 256.1/171.3 mV, so what remains moves the figures by about 20 mV.

@@ -66,7 +66,7 @@ Findings
      - endangers dc_error
      - class-B idle; the model adds the gate current over error_amp's transconductance
      - the row deriv_idle_mismatch (bench deriv_idle, 16 mismatch samples at tt, at most 50 nA at
-       3 sigma) on the extracted core. The model, which must add the term to the DC error, is not built.
+       3 sigma) on deriv_amp's schematic. The model, which must add the term to the DC error, is not built.
    * - R8
      - Samples 6 us after each edge and a 42-unit divider at -4.55% reject good parts.
      - false rejects
@@ -90,7 +90,7 @@ Findings
      - sg13_hv wherever a VIN-domain node drives a gate, with L of 0.5 um (PMOS) and 0.6 um (NMOS) at 3.3 V
      - the ratings bench (benches/ratings.sp, benches/post/ratings.py) counts devices past the kit's limits
        over start-up, both unloaded states and a load edge at every corner, as the row device_ratings. It
-       finds 96 at fast on the extracted core (signoff/pending). The self-test transient is not built, so
+       finds 97 at fast with the extracted core (signoff/pending). The self-test transient is not built, so
        it is not covered.
    * - R12
      - Pass leakage at ff and 125 C exceeds the divider's current, so an unloaded output rises.
@@ -190,9 +190,9 @@ low-impedance input'), so the first circuit stays in the product and the load-st
        cycle at 100 uA in the reviewer's rebuild.
      - blocks regulation during line steps
      - reference both inputs to VSS
-     - tried (design/da6.spice): the input holds within 7 mV but the edge response oscillates. No
-       line-step bench is built yet (signoff/pending, line_step); the first circuit's input is also
-       referenced to VIN.
+     - tried (design/da6.spice): the input holds within 7 mV but the edge response oscillates. The row
+       line_step_deviation (bench line_step) reads 1012 mV at slow with the first circuit, whose input is
+       also referenced to VIN, and is listed in signoff/pending.
    * - P2
      - Proposal: the 200 nA dead zone is set against a 500 nA copy from devices of 1 um2 or less; in 100
        kit mismatch samples at 3.3 V, 23 (tt) and 39 (ss, -40 C) had a half idling above 100 nA, and one

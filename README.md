@@ -83,7 +83,7 @@ The project's own rows:
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
 
 The corner crossings (slow and cold, fast and hot at 1.6 V, passives against transistors) are run outside
-CI by `make crossings`, and their results are in `doc/crossings.rst`. The datasheet and its plots are not
+CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet and its plots are not
 written yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
