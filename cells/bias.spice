@@ -73,8 +73,9 @@ XMSR DET EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u
 * as one 0.3u/1200u pmos at vsg = VIN: 4 nA at 1.6 V (ss, 125 C) to 50 nA at 3.3 V (ff, -40 C), well under
 * the 140 nA of the running copy and well over its leakage when the core is off. Minimum w and the
 * shortest chain for that current, because the chain's channel must charge before DET rises (about
-* 60 us at tt). Only the first one switches, so that no node of the chain floats in power-down.
-XMSL1 LEAK1 EN_N VIN VIN sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 60 us at tt). The switch sits at the bottom and the chain is held at VIN in power-down: a switch at the
+* top let the first 50 um channel draw its charge from LEAK1 and carried that node to -2 V when EN rose.
+XMSL1 LEAK1 VSS VIN VIN sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSL2 LEAK2 VSS LEAK1 LEAK1 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSL3 LEAK3 VSS LEAK2 LEAK2 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSL4 LEAK4 VSS LEAK3 LEAK3 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -97,7 +98,10 @@ XMSL20 LEAK20 VSS LEAK19 LEAK19 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.10
 XMSL21 LEAK21 VSS LEAK20 LEAK20 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSL22 LEAK22 VSS LEAK21 LEAK21 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSL23 LEAK23 VSS LEAK22 LEAK22 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSL24 DET VSS LEAK23 LEAK23 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSL24 LEAK24 VSS LEAK23 LEAK23 sg13_hv_pmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* switch and power-down precharge of the chain's end, minimum size at the 3.3 V gate rating
+XMSLS DET EN_N LEAK24 VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSLP LEAK24 EN_VIN VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias legs
 * 1:1 copies of XMNA, gm/id 21 at tt; l = 8u keeps the drain-voltage error within 4% at fast

@@ -6,12 +6,12 @@ XMS1 IN_UP IB VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMS3 NB IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNS1 IN_DN NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* dead-zone sources, 800 nA against the 400 nA mirrored idle: each output stays off until its input diode carries twice its idle
+* dead-zone sources, 1 uA against the 400 nA mirrored idle: each output stays off until its input diode carries 2.5 times its idle
 XMS2 P3 IB VIN VIN sg13_hv_pmos w=20u l=4u ng=5 as=6.8p ad=6.8p ps=43.4u pd=43.4u
 XMNS2 N3 NB VSS VSS sg13_hv_nmos w=20u l=4u ng=5 as=6.8p ad=6.8p ps=43.4u pd=43.4u
 
 * falling output: input diode on cf, x2 mirror, degenerated diode, x3 sink into the gate
-* input mirror at l 1 um, gm/id 22 at the 200 nA idle, tt: at 0.5 um the drain-voltage difference ate the dead zone
+* input mirror, gm/id 22 at the 200 nA idle, tt
 XMPD1 IN_DN IN_DN VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPM1 N3 IN_DN VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
 * output mirror at l 0.5 um for speed

@@ -145,14 +145,46 @@ Supply rejection at the limit
    let the derivative loop break into a limit cycle at 10 mA, even with 2 or 3 pF left on the gate. Fix:
    the capacitor stays on the gate and the driver's mirror ratio was raised from 2 to 3, which gave 43 dB.
 
-Line step (open)
+Line step (attempts)
    Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of
    68c314a). As VIN steps from 2.3 V to 3.3 V in 1 us, VOUT rises about 520 mV at tt; as VIN falls, VOUT
-   drops to about 0.2 V and takes about 20 us to recover. Cause: the PMOS pass gate must move with VIN
-   within the edge, and neither error_amp nor the derivative amplifier, whose inputs see only VOUT, can
-   slew the gate that far in 1 us. Fix: none yet. A gate path referenced to VIN is an architecture
-   change that must be reviewed before it is built; the second circuit's review (P1) showed how such an
-   input passes Cf dVIN/dt into the amplifier.
+   drops to about 0.2 V and takes about 20 us to recover. Cause, from the waveforms at tt and 10 mA: the
+   falling-edge input IN_DN is a PMOS diode on VIN, so it moves with VIN and passes Cf dVIN/dt (6 uA at
+   1 V/us) into its half. With VIN rising, both halves fire and fight (N3 at 1.3 V, P3 1.3 V below VIN);
+   the gate follows VIN within a few millivolts, yet VOUT rises 523 mV, because 0.6 mV of VSG error is
+   already 100 uA at 10 mA. With VIN falling, IN_DN falls with VIN and its half sees no signal while VOUT
+   falls 945 mV (schematic).
+
+   The three attempts kept the first circuit's dead zone and output mirrors. Each was reviewed before it
+   was built (design review, V1 to V4). The attempt's cells are in design/da7/, with the layout table and
+   the load_step probe as patches; figures on the extracted core come from signoff sim with those files
+   in place (commit of this entry), and the edits to an extracted run folder from design/vary_extracted.py.
+
+   1. Falling-edge input referenced to VSS (design/da7/deriv_amp.spice): a common-gate NMOS (4u/1u) whose
+      gate is two stacked diodes at 100 nA, with the PMOS diode moved to its drain, and 1 pF from VIN
+      into each input (design/da7/ldo_core.spice), so that a VIN ramp itself drives the half that moves
+      the gate with VIN. Extracted, at 10 mA and 100 uA: line_step 87 and 437 mV at tt, 128 and 811 mV at
+      slow, 106 and 114 mV at fast; the load step oscillates at every corner (undershoot 559,
+      257 and 586 mV, overshoot 1138, 384 and 1494 mV at tt, slow and fast, ringing on both edges), where
+      the same circuit's schematic at tt gave 225/169 mV, ringing on both edges. Removing its wire capacitors
+      (design/strip_couplings.py) did not stop the oscillation, so it is not one coupling path, as it was
+      in the first layout.
+   2. The same input made less aggressive, on the extracted core at tt (design/vary_extracted.py on the
+      run of attempt 1): a series resistor between the input node and the common-gate source of 3, 5,
+      10, 30 and 100 kOhm gave 725, 807, 680, 816 and 538 mV of undershoot with the x2 mirror, the
+      oscillation continuing below 100 kOhm; with the mirror at 1:1 the oscillation stopped from 10 kOhm
+      up, at 369 mV (10 kOhm), 423 mV (30 kOhm) and 538 mV (100 kOhm) against 277 mV for the first
+      circuit. A 1 um wide common-gate device gave 371 mV at 1:1 and 671 mV at x2. Every setting that
+      holds still loses more undershoot than the line step gains, and the review showed a start-up race
+      (V1) and 10 V/us line steps (V3) still failing.
+   3. 3 pF from VIN into the rising-edge input alone, on the first circuit
+      (design/da7/ldo_core_up_only.spice), so that a rising VIN pulls the gate up against the
+      falling-edge half: 886 to 976 mV on the schematic of every block (signoff sim --schematic, all
+      corners and both loads), because a falling VIN still reaches no half.
+
+   The VSS-referenced input fixes the cause, but its faster input makes the large-signal derivative
+   loop oscillate on the extracted core. The row stays open with the first circuit until that loop
+   is compensated (see 'Frozen points of the derivative loop' and design review D3).
 
 No-load ringing
    Symptom: with EN high and no load, reg at tt did not settle within 80 us. VOUT rings at about
@@ -199,6 +231,17 @@ Floating leaker nodes
    Cause: with every device of the 20-device chain switched by EN_VIN, all 19 inner nodes floated in
    power-down. Fix: only one device switches; the others have their gates on their rail.
 
+Leaker node carried below ground
+   Symptom: the rating check at fast found the leaker's first device XMSL1 with 5.39 V from drain to
+   source for 324 ns when EN rose, with LEAK1 at -2.1 V (extracted core). Cause: XMSL1 was the chain's
+   switch, and in the kit's quasi-static model the 50 um channel draws its charge from both ends when
+   its source jumps to VIN within nanoseconds; with a short switch added above it, LEAK1 still fell to
+   -4 V. Fix: the chain's gates all on VSS, a 0.5u/0.5u switch XMSLS between its end and DET, and the
+   chain held at VIN in power-down. The review (design review, L1) found the chain's end floating in
+   power-down and pulled to -0.71 V during a VIN ramp with EN low, 4.0 V across the new switch's gate, so
+   XMSLP precharges it to VIN while EN is low. XMSL1 is now within its rating. The review also showed
+   the EN start at ss, 3.3 V, -40 C (a crossing) taking 20.1 us before and 17.6 us after the change.
+
 Leaker of 100 um devices
    Symptom: the transient stalled at the enable edge with "timestep too small" on the start-up node.
    Cause: the chain of 0.5u/100u devices; the same chain of forty 0.5u/50u devices runs cleanly. Fix:
@@ -223,13 +266,24 @@ Leaker starved by its own body effect
    The core now starts about 50 us after a 2 us VIN ramp with EN high at tt, and the ac benches take
    their operating point from a 500 us ramped transient.
 
-Output above 1.32 V while the bias starts (open)
-   Symptom: with EN high while VIN ramps in 2 us, VOUT rose to 1.5 V and stayed there for about 50 us at
-   tt until the static start-up brought the bias up. Cause: the gate starts at ground and, with no bias,
-   nothing pulls it to VIN. Not fixed yet: a gate pull-up held while the start-up detector is high is
-   the next step, an architecture change that must be reviewed first. The row vin_ramp_peak (bench
-   vin_ramp) now measures the case: 1.726 V at tt, 1.929 V at fast and 1.199 V at slow, above 1.32 V
-   for 58 us at tt (extracted core, CI run of 68c314a).
+Output above 1.32 V while VIN ramps (attempts)
+   Symptom: with EN tied to VIN while VIN ramps in 2 us, VOUT rose to 1.726 V at tt and 1.929 V at fast
+   and stayed above 1.32 V for 58 us at tt (1.199 V at slow), until the static start-up brought the bias
+   up (extracted core, CI run of 68c314a). Cause: not the missing bias alone. As VIN ramps, IN_DN follows
+   it and Cf passes about 10 uA into the falling-edge half, which has no dead zone while the bias is off,
+   so it pulls the gate down and VIN reaches VOUT. With the input referenced to VSS (attempt 1 under 'Line
+   step') the gate stayed within 0.36 V of VIN until the bias started.
+
+   1. Falling-edge input referenced to VSS: met, 1.198, 1.199 and 1.197 V at tt, slow and fast (extracted),
+      and 1.197 to 1.199 V for a 100 us ramp (schematic); not kept, because the load step oscillates
+      (see 'Line step').
+   2. The same input with degeneration or a 1:1 mirror: not run on this bench, because the load step
+      with it was worse than the first circuit's at every setting tried.
+   3. 3 pF from VIN into the rising-edge input alone (design/da7/ldo_core_up_only.spice): 1.262 V at tt,
+      1.199 V at slow and 1.636 V at fast, above 1.32 V for 40 us at fast (schematic of every block,
+      signoff sim --schematic). The falling-edge half still fires and wins at fast.
+
+   The row stays open with the first circuit, for the same reason as the line step.
 
 Window comparator
 -----------------
@@ -358,6 +412,27 @@ Rating check stopped at fast
    Fix: the current tolerance was raised to 10 pA as in reg, and the wiring fix removed the
    oscillation; the bench then ran at every corner (CI run of 68c314a). Which of the two cleared the
    stop was not isolated.
+
+Devices over their rating at fast (attempts)
+   Symptom: device_ratings reads 97 at fast (1 at tt, 0 at slow) on the extracted core, CI run of
+   1b82b0c. Cause: three groups. The leaker's XMSL1 at 5.39 V (see Bias). deriv_amp's falling-edge
+   input IN_DN, which sits one PMOS VSG below VIN, is carried up to 78 mV above VIN by Cf while VOUT
+   rises at start-up and with no load, and the devices on it with it. Every other device is 1 to 60 mV
+   over for nanoseconds to a few microseconds, on nodes that the enable, EN_LV and load edges couple
+   above VIN or below ground (PB, IB_DA, DONE_N, the comparator tails, the sink's cascode gates), with VIN
+   at exactly 3.3 V, the kit's maximum.
+
+   1. The leaker switched at its bottom end (kept): XMSL1 within its rating; the count at fast is 99 on
+      the extracted core (signoff sim ratings at fast, commit of this entry), worst 78.7 mV over on IN_DN.
+   2. The falling-edge input referenced to VSS (design/da7, see 'Line step'): IN_DN then idles near
+      0.6 V and the 3.37 V group goes away, but the circuit was not kept because of its load step.
+   3. Slower enable edges, the falling EN_N and the rising EN_VIN driven by 0.3u/10u devices
+      (design/rating_attempts.py slow_enable at fast, schematic of every block): 71 devices against 65 for
+      the circuit as built (design/rating_attempts.py built), worst 178 mV against 150 mV on IN_DN. The
+      coupled excursions do not come from the edges' speed.
+
+   The row stays open. The remaining devices need each coupled node held inside the rails, and IN_DN
+   needs the VSS-referenced input.
 
 Layout
 ------

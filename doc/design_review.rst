@@ -90,8 +90,8 @@ Findings
      - sg13_hv wherever a VIN-domain node drives a gate, with L of 0.5 um (PMOS) and 0.6 um (NMOS) at 3.3 V
      - the ratings bench (benches/ratings.sp, benches/post/ratings.py) counts devices past the kit's limits
        over start-up, both unloaded states and a load edge at every corner, as the row device_ratings. It
-       finds 97 at fast with the extracted core (signoff/pending). The self-test transient is not built, so
-       it is not covered.
+       finds 99 at fast with the extracted core after the leaker fix (L1), worst 78.7 mV over
+       (signoff/pending). The self-test transient is not built, so it is not covered.
    * - R12
      - Pass leakage at ff and 125 C exceeds the divider's current, so an unloaded output rises.
      - stretch row unmet; no-load range
@@ -190,9 +190,10 @@ low-impedance input'), so the first circuit stays in the product and the load-st
        cycle at 100 uA in the reviewer's rebuild.
      - blocks regulation during line steps
      - reference both inputs to VSS
-     - tried (design/da6.spice): the input holds within 7 mV but the edge response oscillates. The row
-       line_step_deviation (bench line_step) reads 1012 mV at slow with the first circuit, whose input is
-       also referenced to VIN, and is listed in signoff/pending.
+     - tried (design/da6.spice): the input holds within 7 mV but the edge response oscillates. Tried again
+       on the first circuit's input (design/da7, V1 to V4 below): it meets the VIN ramp but oscillates on
+       the extracted load step. The row line_step_deviation (bench line_step) reads 1012 mV at slow with
+       the first circuit, whose input is referenced to VIN, and is listed in signoff/pending.
    * - P2
      - Proposal: the 200 nA dead zone is set against a 500 nA copy from devices of 1 um2 or less; in 100
        kit mismatch samples at 3.3 V, 23 (tt) and 39 (ss, -40 C) had a half idling above 100 nA, and one
@@ -215,3 +216,81 @@ low-impedance input'), so the first circuit stays in the product and the load-st
      - run dynamic budgets at the slow corner's own bias
      - load_step runs the whole circuit with its own bias block; the design notes say that the core
        testbench does not.
+
+Falling-edge input referenced to VSS, and the leaker switch
+-----------------------------------------------------------
+
+Two changes were proposed against the line step, the VIN ramp and the device ratings, and each was
+read by one reviewer who saw only the requirement, the plan and the proposal, and who ran the proposal's
+netlists in ngspice. The first proposal referenced deriv_amp's falling-edge input to VSS through a
+common-gate NMOS and added 1 pF from VIN into each input (design/da7). The second moved the leaker
+chain's switch to its bottom end. The reviewers' figures are schematic runs of their own. The first
+proposal was built and not kept, because its derivative loop oscillates on the extracted core (design
+notes, 'Line step'). The second was built with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Start-up from EN at tt with 10 mA: the common-gate device's gate bias rises within 100 ns,
+       before the input's sink, and charges the floating input through the falling-edge half, so the gate
+       is pulled down and VOUT peaks at 1.383 V (1.200 V as built). A race, not seen at slow or fast.
+     - blocks startup_peak
+     - hold N3 low until the bias legs settle, or precharge the input while EN is low
+     - not built, because the proposal was not kept; startup covers the product at every corner
+   * - V2
+     - Load step at slow: after a 254 mV dip VOUT rings up to 1.451 V and the gate falls to 0.32 V,
+       below the floor of error_amp's cascoded sink; the common-gate input has more transconductance than
+       the diode it replaces.
+     - endangers undershoot, ringing_flag
+     - lower the falling half's gain (degeneration, mirror ratio) or buffer the gate
+     - tried on the extracted core (design notes, 'Line step', attempt 2): every setting that stops the
+       oscillation costs 90 mV or more of undershoot at tt; load_step covers the product
+   * - V3
+     - Line step of 1 V in 100 ns (10 V/us) at slow: the two halves oscillate, VOUT between 0.62 V and
+       2.82 V for 300 ns (the circuit as built is worse); the 1 pF VIN capacitors suit one slope only.
+     - blocks line_step_deviation at that slope
+     - a linear feed-forward from VIN to the gate that bypasses the expanding mirrors
+     - not built; line_step runs the 1 V/us step of the line-transient test only
+   * - V4
+     - At slow and 1.6 V the two stacked diodes put the common-gate bias 41 mV below VIN, so its source is
+       starved and the input moves 205 mV (276 mV as built).
+     - minor
+     - one diode with a small resistor drop, or a wider common-gate device
+     - not built, because the proposal was not kept
+   * - L1
+     - Leaker switched at its bottom: with EN low while VIN ramps, the chain's end floats until the chain
+       charges and is then pulled to -0.71 V (ff, 125 C), 4.0 V across the switch's gate.
+     - blocks device_ratings
+     - precharge the chain's end to VIN while EN is low (XMSLP)
+     - built; ratings at every corner
+   * - L2
+     - Start-up from EN with 10 mA at ss, 3.3 V, -40 C (a crossing): 20.1 us with the change and 19.9 us as
+       built, against 20 us.
+     - blocks startup_time at a crossing
+     - the L1 fix brings it to 17.6 us
+     - startup at the three corners; no bench runs ss at 3.3 V and -40 C
+   * - L3
+     - With EN tied high while VIN ramps, the bias stays off until the chain charges (54 us at tt), GATE is
+       not held at VIN, and SENSE rises with VIN, so EN_LV rises within 1 to 2 us. Present as built.
+     - endangers vin_ramp_peak and EN_LV's purpose
+     - hold the gate and reset SENSE until the core runs, or shorten the chain's charge delay
+     - vin_ramp_peak, listed in signoff/pending; EN_LV during a VIN ramp is not checked by any bench
+   * - L4
+     - At an EN start the charge of the precharged chain fires the injector together with the kick, and
+       EN_LV comes 0.5 to 1.3 us earlier.
+     - minor
+     - reset SENSE and RAMP while DET is high
+     - bias_start prints t_enlv_us at every corner (row enlv_delay)
+   * - L5
+     - The core starts about 3 us later after a VIN ramp with EN high, and the chain's precharge adds a
+       few nA for about 100 us after VIN arrives.
+     - minor
+     - none needed
+     - bias_start and pd at every corner
