@@ -158,7 +158,7 @@ Line step (attempts)
    The three attempts kept the first circuit's dead zone and output mirrors. Each was reviewed before it
    was built (design review, V1 to V4). The attempt's cells are in design/da7/, with the layout table and
    the load_step probe as patches; figures on the extracted core come from signoff sim with those files
-   in place (commit of this entry), and the edits to an extracted run folder from design/vary_extracted.py.
+   in place (commit bf69d78), and the edits to an extracted run folder from design/vary_extracted.py.
 
    1. Falling-edge input referenced to VSS (design/da7/deriv_amp.spice): a common-gate NMOS (4u/1u) whose
       gate is two stacked diodes at 100 nA, with the PMOS diode moved to its drain, and 1 pF from VIN
@@ -414,7 +414,7 @@ Rating check stopped at fast
    stop was not isolated.
 
 Devices over their rating at fast (attempts)
-   Symptom: device_ratings reads 97 at fast (1 at tt, 0 at slow) on the extracted core, CI run of
+   Symptom: device_ratings read 97 at fast (1 at tt, 0 at slow) on the extracted core, CI run of
    1b82b0c. Cause: three groups. The leaker's XMSL1 at 5.39 V (see Bias). deriv_amp's falling-edge
    input IN_DN, which sits one PMOS VSG below VIN, is carried up to 78 mV above VIN by Cf while VOUT
    rises at start-up and with no load, and the devices on it with it. Every other device is 1 to 60 mV
@@ -423,7 +423,7 @@ Devices over their rating at fast (attempts)
    at exactly 3.3 V, the kit's maximum.
 
    1. The leaker switched at its bottom end (kept): XMSL1 within its rating; the count at fast is 99 on
-      the extracted core (signoff sim ratings at fast, commit of this entry), worst 78.7 mV over on IN_DN.
+      the extracted core (CI run of bf69d78), worst 78.7 mV over on IN_DN.
    2. The falling-edge input referenced to VSS (design/da7, see 'Line step'): IN_DN then idles near
       0.6 V and the 3.37 V group goes away, but the circuit was not kept because of its load step.
    3. Slower enable edges, the falling EN_N and the rising EN_VIN driven by 0.3u/10u devices

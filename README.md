@@ -25,8 +25,8 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 1780428 on a clean clone with an empty HOME (2026-12-24, started 22:09 UTC;
-`.ci/run` wall time 984 s, against an aim of 15 min). The run of 68c314a gave the same figures in 971 s. `signoff run signoff/reckon_rail.toml` gave
+From the CI run of commit bf69d78 on a clean clone with an empty HOME (2026-12-25, started 00:26 UTC;
+`.ci/run` wall time 1143 s, against an aim of 15 min, with three other simulation jobs sharing the machine). `signoff run signoff/reckon_rail.toml` gave
 SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave
 SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught). The whole-circuit benches simulate
 ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn layout with wire capacitance, and
@@ -41,16 +41,16 @@ Rows of the specification:
 | vout_typ | 1.164 to 1.236 V | 1.1979 to 1.1980 V | tt | extracted core | met |
 | vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1965 to 1.1989 V | tt, slow, fast | extracted core | met |
 | ground_current at 10 mA | at most 6 uA | 4.82 uA | tt | extracted core | met |
-| undershoot | at most 120 mV | 340 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| undershoot | at most 120 mV | 327 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | overshoot | at most 120 mV | 170 mV (150 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_min_input | within 1% | 0.17% | tt, slow, fast | extracted core | met |
 | phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
 | core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
 | psr_1khz at 10 mA | at least 40 dB | 40.8 dB | tt, slow, fast | extracted core | met |
-| startup_time | at most 20 us | 16.8 us | tt, slow, fast | extracted core | met |
+| startup_time | at most 20 us | 15.1 us | tt, slow, fast | extracted core | met |
 | startup_peak | at most 1.32 V | 1.2001 V | tt, slow, fast | extracted core | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
-| bias_startup | at most 10 us | 1.91 us | tt, slow, fast | schematic | met |
+| bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
 | pd_current at 125 C (stretch) | at most 100 nA | 205 nA (71 at tt) | tt, slow, fast | extracted core | stretch, unmet |
 | dc_error, noise_agreement | model rows | not built | | | pending |
 | selftest_pass, logic, flow | self-test rows | not built | | | pending |
@@ -66,19 +66,19 @@ The project's own rows:
 | deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -30.0 dB | tt, slow, fast | extracted core | met |
 | fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
 | gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
-| enlv_delay | at least 22 us | 24.3 us | tt, slow, fast | schematic | met |
+| enlv_delay | at least 22 us | 23.0 us | tt, slow, fast | schematic | met |
 | ringing_flag | at most 0 | 1 | tt, slow, fast | extracted core | unmet, pending |
 | deriv_input_swing | at most 10 mV | 84.9 mV | tt, slow, fast | schematic | unmet, pending |
 | deriv_transfer_monotonic | at most 0 | 0 | tt, slow, fast | schematic | met |
 | deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
 | deriv_idle_gm | at most 25 uS | 0.27 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 4.47 nA | tt, slow, fast | schematic | met |
-| device_ratings | at most 0 | 97 at fast (1 at tt, 0 at slow) | tt, slow, fast | extracted core | unmet, pending |
-| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1835 to 1.2126 V | tt | extracted core | met |
+| device_ratings | at most 0 | 99 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1838 to 1.2139 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 1.18 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.35%, 0.67% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
-| vout_no_load | at most 1.27 V | 1.2226 V | tt, slow, fast | extracted core | met |
+| vout_no_load | at most 1.27 V | 1.2231 V | tt, slow, fast | extracted core | met |
 | vin_ramp_peak | at most 1.32 V | 1.929 V (1.726 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
 
