@@ -5,7 +5,7 @@ reckon-rail gain from fb to the gate at VIN 1.6 V and 10 mA, from the loop's vol
 .include ../cells/ldo_core.spice
 
 * break between the pass drain (x) and the output node (y), as in the loop bench
-xdut vin vin_ref gnd_pin vout vpass vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+xdut vin vin_ref gnd_pin vout vpass vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag rail_open
 vinj vout vpass dc 0 ac 0
 
 .control

@@ -3,7 +3,7 @@ reckon-rail line step, VIN 2.3 V to 3.3 V and back in 1 us, EN following VIN
 .param t_down={t_up + t_edge + t_hold}
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * input supply: ramps up in 2 us from an unpowered start, then steps up at t_up and down at t_down
 vin vin 0 pwl(0 0 2u {vin_low} {t_up} {vin_low} {t_up+t_edge} {vin_high} {t_down} {vin_high} {t_down+t_edge} {vin_low})
@@ -33,6 +33,7 @@ rcode6 test_src code6 1k
 cenlv en_lv 0 5f
 cok_lo ok_lo 0 5f
 cok_hi ok_hi 0 5f
+cload_flag load_flag 0 5f
 
 * load applied once the output has started, 100 ns edge
 iload vout 0 pwl(0 0 30u 0 30.1u {iload})

@@ -4,7 +4,7 @@ reckon-rail load step 100 uA to 10 mA and back, 100 ns edges
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * load through an ammeter: 100 uA after start-up, 10 mA from t_up to t_down, after EN_LV has risen
 * (EN_LV's latch moves VOUT by about 2 mV, up to 45 us after start at slow)

@@ -5,7 +5,7 @@ reckon-rail regulation loop gain, broken at the output by Tian's injection, load
 .include ../cells/ldo_core.spice
 
 * break between the pass drain (x) and the output node with out_cap, divider, cf and load (y)
-xdut vin vin_ref gnd_pin vout vpass vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+xdut vin vin_ref gnd_pin vout vpass vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag rail_open
 vinj vout vpass dc 0 ac 0
 iinj 0 vpass dc 0 ac 0
 

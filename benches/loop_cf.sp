@@ -5,7 +5,7 @@ reckon-rail derivative loop gain, broken at the cf plate by Tian's injection, 10
 .include ../cells/ldo_core.spice
 
 * break between the output node (x, which drives cf) and the cf plate (y)
-xdut vin vin_ref gnd_pin vout vout cfp vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+xdut vin vin_ref gnd_pin vout vout cfp vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag rail_open
 vinj cfp vout dc 0 ac 0
 iinj 0 vout dc 0 ac 0
 

@@ -3,7 +3,7 @@ reckon-rail power-down input current, enable low, no load
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ reckon-rail supply rejection at 10 mA through load_sink, whole input and the ref
 .include lib/rail_open.inc
 .include ../cells/ldo_core.spice
 
-xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi rail_open
+xdut vin vin_ref gnd_pin vout vout vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag rail_open
 
 .control
 set num_threads=1
@@ -25,6 +25,11 @@ let ripple = 1e30
 let track = 1e30
 meas ac ripple find vm(vout) at=1k
 meas ac track find vm(xdut.gate) at=1k
+* the supply rejection over frequency, for the datasheet
+set wr_singlescale
+set wr_vecnames
+let psr_db = -20 * log10(vm(vout))
+wrdata psr.txt psr_db
 if (ripple < 1e29) & (ripple > 0) & (track < 1e29)
   let psr_1k_db = -20 * log10(ripple)
   let gate_track_1k = track

@@ -7,7 +7,7 @@ reckon-rail device ratings: terminal voltages over start-up, enable low, no load
 .param start_load=0 step_low=0 step_high=0 t_up=0.5 t_down=0.6
 .include lib/rail_tb.inc
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * loads
 * 10 mA that follows VOUT up from 0 V, as in the startup testbench

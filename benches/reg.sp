@@ -3,7 +3,7 @@ reckon-rail output voltage at one load, settled by transient
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * load applied once the output has started, 100 ns edge
 iload vout 0 pwl(0 0 30u 0 30.1u {iload})

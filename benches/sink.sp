@@ -32,7 +32,7 @@ rc6 code100_source code6 1k
 * EN_N held low through 1 kOhm, so the power-down clamps are off
 ven_n en_n_source 0 0
 ren_n en_n_source en_n 1k
-xdut vin 0 vout vref_buf ib en_n sink_en code0 code1 code2 code3 code4 code5 code6 load_sink
+xdut vin 0 vout vref_buf ib en_n sink_en code0 code1 code2 code3 code4 code5 code6 sink_gate load_sink
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ reckon-rail start-up from enable with VIN present and a 10 mA load, resistive an
 .include lib/rail_tb.inc
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * 10 mA at 1.2 V as a resistor, which follows the output up from 0 V, or as a sink that draws
 * its full current from about 0.3 V; only one of them is connected in each run
@@ -39,6 +39,10 @@ else
   echo startup: resistive load, no enable edge, no settled 1.2 V or no 90 percent crossing
   set failed
 end
+
+set wr_singlescale
+set wr_vecnames
+wrdata startup_resistor.txt v(vout) v(en)
 
 * current-type load
 alterparam load_ohm = 1e12

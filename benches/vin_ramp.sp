@@ -2,7 +2,7 @@ reckon-rail VIN ramped from zero with EN tied to VIN, 100 uA load
 .param t_ramp=2u
 .include ../cells/ldo_core.spice
 .include ../cells/reckon_rail.spice
-xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi reckon_rail
+xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
 * input supply from an unpowered start
 vin vin 0 pwl(0 0 {t_ramp} {vdd})
@@ -31,6 +31,7 @@ rcode6 test_src code6 1k
 cenlv en_lv 0 5f
 cok_lo ok_lo 0 5f
 cok_hi ok_hi 0 5f
+cload_flag load_flag 0 5f
 
 * 100 uA load as a sink that draws its full current from about 0.3 V, so that it cannot pull an
 * unpowered VOUT below ground

@@ -21,8 +21,10 @@ XRN SN VSS VSS rhigh w=1u l=70u b=0 m=1
 XMNO GATE N3 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * rising output, the complement
-XMND2 IN_UP IN_UP VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNM2 P3 IN_UP VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input mirror at l 1 um: at 0.5 um the copy, its drain near VIN - 0.6 V, carried up to six times its
+* diode's current at 3.3 V in mismatch samples and ate the dead zone
+XMND2 IN_UP IN_UP VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNM2 P3 IN_UP VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=18.04u pd=18.04u
 XMPD3 P3 P3 SP VIN sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRP VIN SP VSS rhigh w=1u l=70u b=0 m=1
 XMPO GATE P3 VIN VIN sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -1,4 +1,4 @@
-.subckt load_sink VIN VSS VOUT VREF_BUF IB EN_N SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
+.subckt load_sink VIN VSS VOUT VREF_BUF IB EN_N SINK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 GATE
 
 * enable buffer on vout
 * minimum inverters, each drives under 100 fF

@@ -327,6 +327,60 @@ Sigmas for the model
    over-voltage threshold error (window)       0.005%       0.223%
    ==========================================  ===========  ===========
 
+Self-test
+---------
+
+Load flag tripping far below code 100
+   Symptom: the first load flag compared a 1u/0.5u replica of the pass device with 23 copies of a 100 nA
+   bias leg; its trip sat at 4.6 mA with an ideal leg, but at 37% to 64% of the sink's code-100 current
+   over the corners in the review's runs, so a sink with a dead CODE5 (code 68) still read PASS (design
+   review, F1). Cause: the bias core's current follows its rppd and the thermal voltage, the sink's
+   follows VREF_BUF over another rppd, so the two move apart over temperature. Fix: the reference comes
+   from load_sink's own gate line, eight half fingers of the sink under a cascode at VOUT, with a 10 um
+   replica. The first version without the cascode tripped at 88% to 104% of code 100, because the
+   reference fingers sat at the sense node's voltage while the sink's sit near 0.23 V; with it the trip
+   is 72% to 84% rising and 64% to 74% falling (schematic, load_flag bench, all corners).
+
+Time reversal in the sequencer's co-simulation
+   Symptom: the selftest runs at tt stopped signoff's reading with "Error: time reversal ... in Icarus
+   Shim VPI!" at the sequencer's output edges (58.5 us and 98.5 us), though PASS came out right. Cause:
+   ngspice rejects an analog step that ended past the output event and retreats by up to about 150 ns,
+   after Icarus has advanced; the shim reports any retreat larger than one step of the design's time
+   precision, which was 1 ps. Fix: the co-simulation wrapper runs at a time unit and precision of 100 ns;
+   the 1 MHz clock's edges fall on that grid. The runs at every corner and with the sink disabled then
+   gave no error (signoff sim at the commit that added the bench). A retreat of more than 100 ns can still
+   occur in principle, and it would void the run, not pass it.
+
+Open comparator tail not caught
+   Symptom: with the tail of window_comp's low comparator open (the device's multiplier altered to 1e-6),
+   the self-test latches PASS at tt and slow (row selftest_open_tail, signoff/pending). Cause: the
+   comparator's hysteresis sources (about 1.4 nA into first_lo) are fed from the supply switch, not from
+   the tail, so first_lo charges and OK_LO rises about 30 us into the first 40 us window. Fix: none yet;
+   the row stays as a listed miss.
+
+Model
+-----
+
+Idle output of the rising half in mismatch samples
+   Symptom: the first DC-error runs gave -11.3%, -15.6% and -6.4% at 3 sigma at tt, slow and fast (30
+   samples each, model), with single samples down to -21%. Cause: at VIN 3.3 V the rising half's input
+   mirror (XMND2 and XMNM2, l 0.5 um) has its copy's drain near VIN - 0.6 V and its diode's at 0.58 V, so
+   drain-induced barrier lowering makes the x2 copy carry up to six times its diode's current; in some
+   draws that passes the 1 uA dead zone, the output feeds about 1.5 uA into the gate at idle and error_amp
+   balances it only with FB 64 mV low. Fix: both devices at l 1 um with w doubled. dc_error then reads
+   -1.49%, -1.45% and -1.58% at 3 sigma (signoff sim model at each corner, extracted core), the net idle
+   gate current falls from 4.47 nA to 1.77 nA at fast, and the slower rising half raises the overshoot at
+   fast from 170 mV to 207 mV (tt 162 mV, slow 166 mV); that row was already unmet.
+
+Model reference and bias legs
+   The noise the model is held to comes from a .noise run of the closed loop of ref_buffer, ldo_core
+   (extracted), pass_device, divider and out_cap at 10 mA with ideal 100 nA bias legs, not from the
+   whole reckon_rail: the whole circuit's operating point took 6 min 47 s by a 500 us ramped transient and
+   settled at 1.383 V, not regulating, and a plain operating point failed after 4 min 40 s. The figure
+   therefore leaves out the bias block's noise. The block runs of the DC-error model use ideal 100 nA
+   legs too, so error_amp's transconductance reads 13.8 uS at slow where the whole circuit's half bias
+   gives about 7 uS, and deriv_amp's idle current comes from its schematic, not from the extracted core.
+
 Benches and tools
 -----------------
 

@@ -40,14 +40,17 @@ Findings
      - blocks the self-test
      - V-to-I on VIN mirrored into the binary-weighted sink on VOUT
      - sink holds codes 1 and 100 within 15% for VOUT from 1.08 to 1.32 V and prints err_max_pct at every
-       corner. The sink current during the self-test is not printed yet (the selftest bench is not built).
+       corner. The selftest bench runs the sink from the sequencer at every corner; it does not print the
+       sink current.
    * - R4
      - With GATE held at VIN the VOUT-powered outputs read "no flag", and a dead comparator reads the
        same, so PASS is 1.
      - blocks the self-test
      - active-high OK_LO and OK_HI, required high in every window and low before arming
-     - window prints both outputs disarmed and at both thresholds. The selftest cases with GATE tied to
-       VIN and an open tail, and the Icarus stuck-at cases, wait for the sequencer.
+     - window prints both outputs disarmed and at both thresholds; the logic bench covers OK outputs stuck
+       at 0 and 1 and a comparator high while disarmed. The selftest row selftest_open_tail (a comparator
+       tail open) reads PASS 1 at tt and slow, a listed miss in signoff/pending. A case with GATE tied to
+       VIN is not run.
    * - R5
      - The gate tracks only half of the VIN ripple and ref_buffer gives 52 dB, so PSR is 34 to 36 dB.
      - blocks psr_1khz
@@ -71,8 +74,9 @@ Findings
      - Samples 6 us after each edge and a 42-unit divider at -4.55% reject good parts.
      - false rejects
      - 40-cycle windows sampled in the last 4 cycles; taps within 0.2%
-     - the divider test checks the taps (tests/test_netlists.py); window prints the threshold errors. The
-       sampling windows wait for the sequencer.
+     - the divider test checks the taps (tests/test_netlists.py); window prints the threshold errors; the
+       logic bench checks the 40-cycle windows and the 4 sampled cycles (inputs settling 33 us into a
+       window pass, 34.5 us fail).
    * - R9
      - A beta multiplier on rhigh moves every current 0.53x to 2.2x and starts in 9.4 us at slow.
      - degrades bias start-up and the corners
@@ -82,8 +86,9 @@ Findings
      - TEST was the sequencer's only reset, so an EN pulse during the test can leave DONE and PASS high.
      - test escape
      - reset on TEST low or EN_LV low; EN_LV delayed about 30 us
-     - bias_start prints t_enlv_us and t_enlv_fall_us. The Icarus reset cases and the EN pulse in ngspice
-       wait for the sequencer.
+     - bias_start prints t_enlv_us and t_enlv_fall_us; the logic bench covers EN_LV pulses and TEST low
+       mid-test, and its reset test counts unknown outputs. An EN pulse during the test is not run in
+       ngspice.
    * - R11
      - Comparator stages swing to VIN into inverters on VOUT; the EN buffer NMOS sees 3.3 V.
      - reliability
@@ -115,7 +120,8 @@ Findings
      - test escape
      - an hv replica of the pass device compared with a bias current while armed, as a load flag at about
        5 mA; PASS requires it low, high and low in the three windows
-     - none yet: part of the self-test, listed in signoff/pending.
+     - load_flag (design review, F1 to F4) and the row selftest_dead_sink: with SINK_EN held low by the
+       testbench, PASS reads 0 at every corner.
    * - S3
      - load_step tied undershoot to the rising edge and overshoot to the falling edge, so a rebound above
        120 mV after either edge went unjudged.
@@ -294,3 +300,49 @@ notes, 'Line step'). The second was built with its fix.
      - minor
      - none needed
      - bias_start and pd at every corner
+
+Load flag
+---------
+
+The load flag of S2 was proposed as a new block, load_flag, and read by one reviewer who saw only the
+requirement, the plan and the proposal and who ran its netlists in ngspice. The proposal compared a
+1u/0.5u replica of the pass device with 23 copies of a new 100 nA bias leg. The reviewer found that it
+catches a dead or stuck sink but passes a sink that steps only to code 68 (a dead CODE5). The block was
+then built with the reference taken from load_sink's own gate line, so the trip follows the sink's
+current, and with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A sink with a dead CODE5 steps to 6.8 mA at tt; the flag, which trips at 47%, 37% and 64% of
+       code 100 at tt, slow and fast because its reference follows the bias core while the sink follows
+       VREF_BUF over rppd, reads low, high and low, and PASS is latched.
+     - endangers the self-test's function
+     - reference from the sink's gate line through a cascode at VOUT, trip near 80% of code 100
+     - load_flag prints the rising and falling trips in % of the sink's own code-100 current at every
+       corner (rows flag_threshold_rise, 70% to 88%, and flag_threshold_fall)
+   * - F2
+     - The trip's mismatch sigma is 5.5% to 9.3% of its value (100 seeds), which the proposal's ideal
+       figure left out.
+     - minor
+     - a 10 um replica and eight reference fingers; the trip's window leaves 3 sigma of an estimated 4%
+     - not covered by a mismatch row: load_flag runs the schematic without mismatch
+   * - F3
+     - Near the trip the sense node sits mid-rail, the inverter draws 1.45 uA of shoot-through and the
+       flag can toggle within the sampled cycles.
+     - minor
+     - one reference finger switched by the inverted sense node, about 10% of hysteresis
+     - load_flag prints both trips; the falling trip sits 8% to 10% below the rising one
+   * - F4
+     - A lone 1 um replica against the pass device's 10 um fingers carries 9% more current per um, and
+       layout effects on it are not modelled.
+     - minor
+     - the replica is one 10 um finger, 1/220 of the pass device
+     - load_flag; the replica's placement beside the pass array is not drawn (pass_device has no layout)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the run folders of the last `signoff run` (schematic, typical corner).
+"""Draws the datasheet's plots from the run folders of the last `signoff run` (typical corner).
 
-Writes doc/load_step_tt.png and doc/loop_tt.png; both are generated files.
+Writes doc/load_step_tt.png, doc/loop_tt.png, doc/psr_tt.png, doc/startup_tt.png and doc/noise_tt.png,
+all generated files. The whole-circuit benches simulate ldo_core extracted from its layout.
 """
 
 import sys
@@ -38,7 +39,7 @@ def load_step(out):
         axes[row, 0].set_ylabel(label)
     for axis in axes.flat:
         axis.grid(alpha=0.3)
-    figure.suptitle("load step, schematic, tt (VIN 2.5 V, 27 C)")
+    figure.suptitle("load step, extracted ldo_core, tt (VIN 2.5 V, 27 C)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -57,7 +58,49 @@ def loop(out):
     magnitude.legend()
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3)
-    figure.suptitle("loop gain at the output, schematic, tt (VIN 2.5 V, 27 C)")
+    figure.suptitle("loop gain at the output, extracted ldo_core, tt (VIN 2.5 V, 27 C)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def psr(out):
+    frequency, (rejection,) = read_wrdata(RUNS / "psr/tt/psr.txt", ["psr_db"])
+    figure, axis = plt.subplots(figsize=(8, 3.5))
+    axis.semilogx(frequency, rejection)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.grid(alpha=0.3)
+    figure.suptitle("supply rejection at 10 mA, extracted ldo_core, tt (VIN 2.5 V, 27 C)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def startup(out):
+    time, (vout, enable) = read_wrdata(RUNS / "startup/tt/startup_resistor.txt", ["v(vout)", "v(en)"])
+    figure, axis = plt.subplots(figsize=(8, 3.5))
+    axis.plot(time * 1e6, enable, label="EN")
+    axis.plot(time * 1e6, vout, label="VOUT")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    figure.suptitle("start-up from EN into 120 ohm, extracted ldo_core, tt (VIN 2.5 V, 27 C)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def output_noise(out):
+    data = np.loadtxt(RUNS / "model/tt/model_noise_spectrum.txt")
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise SystemExit("plots.py: model_noise_spectrum.txt does not hold three columns")
+    figure, axis = plt.subplots(figsize=(8, 3.5))
+    axis.loglog(data[:, 0], data[:, 2] * 1e9, label="transistors (.noise of the closed loop)")
+    axis.loglog(data[:, 0], data[:, 1] * 1e9, "--", label="model")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend()
+    axis.grid(alpha=0.3, which="both")
+    figure.suptitle("output noise at 10 mA, model and extracted ldo_core, tt (VIN 2.5 V, 27 C)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -65,6 +108,9 @@ def loop(out):
 def main():
     load_step(ROOT / "doc/load_step_tt.png")
     loop(ROOT / "doc/loop_tt.png")
+    psr(ROOT / "doc/psr_tt.png")
+    startup(ROOT / "doc/startup_tt.png")
+    output_noise(ROOT / "doc/noise_tt.png")
 
 
 if __name__ == "__main__":

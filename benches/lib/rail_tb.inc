@@ -26,3 +26,4 @@ rcode6 test_src code6 1k
 cenlv en_lv 0 5f
 cok_lo ok_lo 0 5f
 cok_hi ok_hi 0 5f
+cload_flag load_flag 0 5f

@@ -1,0 +1,135 @@
+reckon-rail datasheet
+=====================
+
+reckon-rail is a capacitorless low-dropout regulator for an always-on domain in IHP SG13G2. It delivers
+1.2 V at 100 uA to 10 mA from a 1.6 V to 3.3 V input into 100 pF of on-chip MIM capacitance, which it
+contains. A PMOS-input class-AB error amplifier with a push-pull gate driver sets the regulation loop.
+A derivative current amplifier senses the output slope through two 6 pF MIM capacitors and drives the
+pass gate beside the error amplifier only while VOUT moves fast, and it idles near class B. A production
+self-test of a load sink, a window comparator, a load flag and a small sequencer steps the load from
+100 uA to 10 mA and back and latches a single pass bit.
+
+Every figure on this page names its corner, whether it comes from the model, the schematic or the
+extracted layout, and the CI run that made it. The whole-circuit benches simulate ldo_core (the error
+amplifier, the derivative amplifier and their capacitors) extracted from its drawn layout with wire
+capacitance, and every other block from its schematic.
+
+Block diagram
+-------------
+
+::
+
+    VREF --10k(bench)--> ref_buffer --VREF_BUF--+--> error_amp(-) --+   VIN
+                                                |         FB(+)     |GATE---||-- pass_device
+                                                |   deriv_amp <-Cf--+--------------|
+    EN (VIN level) -> bias --> IB to all blocks |                   |            VOUT --- out_cap 100 pF
+                    \-> EN_LV (VOUT level)      +--> window_comp    divider taps UV FB OV
+    TEST CLK EN_LV -> selftest_seq (on VOUT)  <--OK_LO OK_HI--+     |
+                PASS DONE     --ARM, SINK_EN, CODE[6:0]--> load_sink (V-to-I on VIN, sink on VOUT)
+                              <--LOAD_FLAG-- load_flag (replica of the pass device on GATE)
+
+Ports
+-----
+
+========= ========= ============ ================================================================
+port      direction level        function
+========= ========= ============ ================================================================
+VIN       supply    1.6 to 3.3 V input supply
+GND       supply    0 V          every return except the load's
+VOUT      output    1.2 V        regulated output, 100 uA to 10 mA
+VREF      input     0.6 V        reference, from a source of 10 kOhm
+EN        input     VIN logic    high runs the regulator, low powers it down and resets the
+                                 self-test
+TEST      input     VOUT logic   a rising edge starts the self-test, low resets it
+CLK       input     VOUT logic   self-test clock, 1 MHz
+PASS      output    VOUT logic   self-test result, valid while DONE is high
+DONE      output    VOUT logic   high from the end of the self-test until reset
+========= ========= ============ ================================================================
+
+The analog top reckon_rail also brings out EN_LV, ARM, SINK_EN, CODE[6:0], OK_LO, OK_HI and LOAD_FLAG,
+which the sequencer drives or reads.
+
+Electrical characteristics
+--------------------------
+
+From the CI run of commit bf69d78 on a clean clone (2026-12-25). Corners: tt (VIN 2.5 V, 27 C), slow
+(ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V, 125 C, bcs). A figure is
+the worst over the corners listed unless the row says otherwise.
+
+=========================================== ================ ===================== ========== ===============
+parameter                                   limit            value                 corners    source
+=========================================== ================ ===================== ========== ===============
+output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1965 to 1.1989 V    all        extracted core
+ground current at 10 mA                     at most 6 uA     4.82 uA               tt         extracted core
+undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   327 mV (277 at tt)    all        extracted core
+overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   170 mV (150 at tt)    all        extracted core
+line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.17%                 all        extracted core
+loop phase margin, 100 uA to 10 mA          at least 45 deg  72.8 deg              all        extracted core
+supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.5 at tt)  all        extracted core
+start-up from EN to 90%, 10 mA              at most 20 us    15.1 us (10.3 at tt)  all        extracted core
+start-up peak                               at most 1.32 V   1.2001 V              all        extracted core
+power-down input current, 125 C (stretch)   at most 100 nA   205 nA (71 at tt)     all        extracted core
+output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1838 to 1.2139 V    tt         extracted core
+unloaded output, 60 us to 300 us            at most 1.27 V   1.2231 V              all        extracted core
+=========================================== ================ ===================== ========== ===============
+
+The undershoot and overshoot rows are not met. The derivative amplifier's inputs are diodes at
+200 nA, so VOUT must move about 100 mV before Cf's current flows, and its two halves then act as a
+relay. The record of what was tried is in the design notes ('Undershoot above the limit', 'Line
+step'). Two more behaviours are outside the intended operation and are listed as open: with EN tied
+to VIN while VIN ramps in 2 us, VOUT rises to 1.73 V at tt and 1.93 V at fast for up to 58 us, and a
+VIN step of 1 V in 1 us moves VOUT by up to 1 V. EN must therefore be held low until VIN is present,
+and VIN must not step faster than the regulator's line rejection allows.
+
+.. image:: load_step_tt.png
+
+.. image:: loop_tt.png
+
+.. image:: psr_tt.png
+
+.. image:: startup_tt.png
+
+Self-test
+---------
+
+selftest_seq runs from VOUT and is held in reset while TEST or EN_LV is low. EN_LV rises about 30 us
+after EN (23 us at fast, 39 us at slow), once VOUT has started. A sequence starts on a synchronised
+rising edge of TEST. Both OK outputs and the load flag pass through two flip-flops, and each window is
+sampled in its last 4 cycles.
+
+============== =============== ===== ========== ===================================================
+step           SINK_EN, CODE   ARM   cycles     expected in the last 4 cycles
+============== =============== ===== ========== ===================================================
+idle (reset)   0, 0            0     until TEST
+disarmed       0, 0            0     8          OK_LO and OK_HI low
+low            1, 1 (100 uA)   1     40         OK_LO and OK_HI high, LOAD_FLAG low
+high           1, 100 (10 mA)  1     40         OK_LO and OK_HI high, LOAD_FLAG high
+low again      1, 1            1     40         OK_LO and OK_HI high, LOAD_FLAG low
+done           0, 0            0     until reset PASS written once, DONE high
+============== =============== ===== ========== ===================================================
+
+A part whose comparator is dead, whose output is stuck, whose sink never steps or whose regulator
+leaves the window reads PASS low. The window thresholds sit at -5% and +5% of 1.2 V within 0.2%
+(schematic, all corners), and the load flag rises between 3.5 mA (slow) and 7.1 mA (fast) of pass
+current (schematic of load_flag with the bias block, from the bench load_flag).
+
+The sequencer passes its self-checking Icarus testbench with no failure and no unknown output after
+reset, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow
+and fast corners with a 5% derate (flow bench).
+
+Integration
+-----------
+
+- Connect VREF to a 0.6 V reference with an output impedance near 10 kOhm; the reference buffer's input
+  is a PMOS gate.
+- Hold EN low while VIN ramps, and raise it once VIN is within its range. EN low pulls VOUT to ground,
+  resets the self-test and leaves the load unsupplied.
+- No external capacitor is needed on VOUT. Additional capacitance on VOUT lowers the output pole and has
+  not been simulated.
+- Regulation is specified from 100 uA. Below it the output rings near 42 kHz with a few millivolts
+  at tt, and it stays below 1.27 V with no load at every corner.
+- Drive TEST and CLK at VOUT levels, and keep TEST low in normal operation.
+
+The layout of ldo_core is described in the layout page.
+
+.. image:: ldo_core_layout.png

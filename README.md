@@ -5,8 +5,8 @@ IHP SG13G2. It delivers 1.2 V at up to 10 mA from a 1.6 to 3.3 V input into 100 
 with a ground current of about 5 uA. A PMOS-input class-AB error amplifier with a push-pull gate driver
 sets the regulation loop. Beside it, a dynamically biased derivative current amplifier senses the output
 slope through MIM capacitors and drives the pass gate only while VOUT moves fast. A production self-test
-(a load sink, a window comparator and a small sequencer) is planned around the regulator; the sequencer is
-not built yet.
+(a load sink, a window comparator, a load flag and a small SystemVerilog sequencer in `rtl/`) steps the
+load from 100 uA to 10 mA and back and latches a single pass bit. The datasheet is `doc/datasheet.rst`.
 
 ```
  VREF --10k(bench)--> ref_buffer --VREF_BUF--+--> error_amp(-) --+   VIN
@@ -16,6 +16,7 @@ not built yet.
                  \-> EN_LV (VOUT level)      +--> window_comp    divider taps UV FB OV
  TEST CLK EN_LV -> selftest_seq (on VOUT)  <--OK_LO OK_HI--+     |
              PASS DONE     --ARM, SINK_EN, CODE[6:0]--> load_sink (V-to-I on VIN, sink on VOUT)
+                           <--LOAD_FLAG-- load_flag (replica of the pass device on GATE)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/` on the kit's sg13_hv devices, rppd and
@@ -83,8 +84,8 @@ The project's own rows:
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
 
 The corner crossings (slow and cold, fast and hot at 1.6 V, passives against transistors) are run outside
-CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet and its plots are not
-written yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
+by `make plots` from the CI run that its figures cite. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -104,6 +105,9 @@ written yet. Rows not met and parts not built are listed in `signoff/pending`, w
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the
 specification against `signoff/reckon_rail.limits.toml`. Its last line is the verdict, and only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`,
-GNU make, and Python 3 with numpy, pytest and matplotlib (`requirements.txt`). `.ci/run` installs the
-Python packages, builds the generated files, runs the tests and the whole sign-off.
+`signoff/pending`. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT` and its
+XSPICE d_cosim library for Icarus (ivlng), Icarus Verilog 12 or later, Yosys with read_slang, the
+OpenROAD flow scripts under `$FLOW_HOME` for the sequencer's stock flow, GNU make, and Python 3 with
+numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`). `.ci/run` installs the Python packages
+(and make and Icarus from Debian where they are missing), builds the generated files, runs the tests and
+the whole sign-off.
