@@ -1,6 +1,11 @@
 reckon-rail production self-test, whole circuit with the sequencer in Icarus
-.param vin_level={vdd} t_enable=3u t_test=47u dead_sink=0 open_tail=0
-.include ../cells/ldo_core.spice
+* runs in its signoff folder, which holds the corner's header, the cells, the generated .save cards of
+* every device's terminals and the case's parameters (dead_sink, open_tail), written by the bench's command
+.include header.spice
+.include cells.spice
+.include ratings_probes.inc
+.param vin_level={vdd} t_enable=3u t_test=47u
+.include selftest_case.inc
 .include ../cells/reckon_rail.spice
 xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 code5 code6 ok_lo ok_hi load_flag reckon_rail
 
@@ -63,10 +68,12 @@ rcode6 code6_drive code6 1k
 * the sequence takes 131 cycles from TEST to DONE
 .csparam t_stop={t_test + 134u}
 .csparam open_tail={open_tail}
+.save v(en) v(en_lv) v(pass_pin) v(done_pin)
 
 .control
 set num_threads=1
-save v(en) v(en_lv) v(pass_pin) v(done_pin)
+set wr_singlescale
+set wr_vecnames
 
 shell iverilog -g2012 -o selftest_seq.vvp $ROOT/benches/selftest/selftest_cosim.sv $ROOT/rtl/selftest_seq.sv
 if $shellstatus <> 0
@@ -82,7 +89,11 @@ end
 
 * as in reg, 10 pA for the EN_LV delay latch
 option abstol=1e-11
-tran 100n $&t_stop 0 250n uic
+* the maximum step stays well under the sequencer's 100 ns time precision, because the Icarus shim stops the
+* run when ngspice retreats by more than that after a rejected step
+tran 50n $&t_stop 0 50n uic
+* every device's terminals, for the rating check that the bench's command runs after this deck
+wrdata ratings_selftest.txt all
 
 let enable_at = 1e30
 let enlv_at = 1e30

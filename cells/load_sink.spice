@@ -13,6 +13,14 @@ XM5 level_off_b enable_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68
 XM6 level_on_b enable VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 level_off_b level_on_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 level_on_b level_off_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* keepers make the pair a latch of two inverters, so neither node floats while its input nmos is
+* off; without them the opposite node's edge coupled through the pmos gate and drove the node to -0.5 V
+XMKEEPON level_on_b level_off_b VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKEEPOFF level_off_b level_on_b VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 50 fF on each node keeps the remaining dip near 15 mV at fast; the off-state node's capacitor goes to vin,
+* so that the latch comes up off when vin ramps with en already high
+XCLEVELOFF level_off_b VSS cap_cmim w=5.8u l=5.8u
+XCLEVELON level_on_b VIN cap_cmim w=5.8u l=5.8u
 * mirror line clamps, no current when on, l 0.5u for vgs up to 3.3 V
 XM9 bias_p level_off_b VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10 reference_p level_off_b VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -18,6 +18,14 @@ XMSHIFTN1 shift_n arm_on VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p
 XMSHIFTN2 shift arm_b VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSHIFTP1 shift_n shift VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSHIFTP2 shift shift_n VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* keepers make the pair a latch of two inverters, so neither node floats while its input nmos is
+* off; without them the opposite node's edge coupled through the pmos gate and drove the node to -0.5 V
+XMKEEP1 shift_n shift VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKEEP2 shift shift_n VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 50 fF on each node keeps the remaining dip near 15 mV at fast; the off-state node's capacitor goes to vin,
+* so that the latch comes up off when vin ramps with en already high
+XCSHIFT shift VSS cap_cmim w=5.8u l=5.8u
+XCSHIFTN shift_n VIN cap_cmim w=5.8u l=5.8u
 
 * low comparator, alarm_lo high while UV is below VREF_BUF
 * supply switch, vsg is the whole of vin when armed, under 1 mV drop at 50 nA

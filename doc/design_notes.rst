@@ -348,8 +348,13 @@ Time reversal in the sequencer's co-simulation
    after Icarus has advanced; the shim reports any retreat larger than one step of the design's time
    precision, which was 1 ps. Fix: the co-simulation wrapper runs at a time unit and precision of 100 ns;
    the 1 MHz clock's edges fall on that grid. The runs at every corner and with the sink disabled then
-   gave no error (signoff sim at the commit that added the bench). A retreat of more than 100 ns can still
-   occur in principle, and it would void the run, not pass it.
+   gave no error (signoff sim at the commit that added the bench). After the level shifter change below,
+   the run at tt with the sink held low stopped the same way on a retreat of 100.2 ns (98.40 to 98.30 us),
+   because the deck's maximum step was 250 ns. Fix: the maximum step is 50 ns, under the 100 ns
+   precision, so no retreat can exceed one step of it. Verilog's timescale allows no precision between
+   100 ns and 1 us, and 1 us would take the clock's falling edges off the grid. Maximum steps of 90 ns and
+   100 ns stopped the fast run with the open comparator tail on "timestep too small" at 26.5 us, during
+   start-up (signoff sim selftest at fast with open_tail=1, on the tree of this change).
 
 Open comparator tail not caught
    Symptom: with the tail of window_comp's low comparator open (the device's multiplier altered to 1e-6),
@@ -357,6 +362,31 @@ Open comparator tail not caught
    comparator's hysteresis sources (about 1.4 nA into first_lo) are fed from the supply switch, not from
    the tail, so first_lo charges and OK_LO rises about 30 us into the first 40 us window. Fix: none yet;
    the row stays as a listed miss.
+
+Level shifter nodes below ground
+   Symptom: the device-rating check over the self-test counted 118 devices at fast, the worst 517 mV
+   over: at each ARM or SINK_EN edge a latch node of the level shifters in window_comp, load_flag and
+   load_sink fell to -0.52 V for about 1 ns, so the opposite PMOS saw |VGS| of 3.82 V and a drain
+   junction was forward-biased (selftest at fast, the sequencer in Icarus). Cause: the input NMOS of the
+   falling node turns off one inverter delay before the other input pulls the opposite node from VIN
+   to ground in about 1 ns, and that edge couples through the PMOS gate (0.5u x 4u) into the floating
+   node of about 11 fF. Fix: NMOS keepers make the pair a latch of two inverters, and 50 fF of MIM
+   capacitance on each node lowers the coupling ratio; the off-state node's capacitor goes to VIN so
+   that the latch comes up off (design review, K1 to K3). The shifter alone then dips 7 to 47 mV
+   (from 360 to 660 mV) over ss, ff, 1.6 V and 3.3 V and flips within 71 ns, and the worst node at
+   the self-test's arming edge dips 17 mV at fast (signoff sim selftest at fast, commit of this entry).
+   Keepers wider than 2 um gave no further gain, and slower input NMOS at 1u/2u no longer win against
+   the PMOS at slow and 3.3 V.
+
+Comparator alarm nodes below ground at disarm
+   Symptom: after the shifter fix, the worst device of the self-test at fast is window_comp's load of
+   alarm_lo, |VDS| 3.61 V for about 150 ns when ARM falls at the end of the test (alarm_lo and alarm_hi
+   at -0.31 V, and -0.51 V at slow with VIN 1.6 V, where it is within the rating). Cause: the disarm
+   clamp pulls first_lo from 0.9 V to ground in about 1 ns, and the channel charge of the gain device
+   (0.5u x 20u) falls into alarm_lo, which only its 25 nA load holds. A clamp at l 40 um cut the alarm
+   dip to 55 mV but let first_lo fall to -0.38 V through the input pair as the supply switch opened
+   (the window_comp schematic alone at fast and slow with ARM through 1 kOhm, not kept). Fix: none yet;
+   the count is listed in signoff/pending under selftest_device_ratings.
 
 Model
 -----

@@ -346,3 +346,48 @@ current, and with the fixes below.
      - minor
      - the replica is one 10 um finger, 1/220 of the pass device
      - load_flag; the replica's placement beside the pass array is not drawn (pass_device has no layout)
+
+Level shifters
+--------------
+
+The device-rating check over the self-test found, at fast, the level shifters of window_comp,
+load_flag and load_sink driving a latch node about 0.5 V below ground at each ARM or SINK_EN edge
+(design notes, 'Level shifter nodes below ground'). Keepers and 50 fF of MIM capacitance on each latch
+node were proposed and read by one reviewer who saw only the requirement, the plan and the proposal,
+and who ran the shifter alone in ngspice through its input buffers at tt, ss, ff, sf and fs, at
+-40 C and 125 C, with VIN at 1.6 V and 3.3 V, and at the crossings of the passives. The reviewer found
+every shifter flipping (worst 71 ns, at ss, 125 C and 1.6 V), no static current and the power-down
+state held, and ran neither the whole circuit nor the real cells. The change was built with the fix of K1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - VIN ramping with EN already high and VOUT still at 0 V: load_sink's latch comes up with its
+       clamp gates' node at VIN, so the mirror clamps are released until VOUT reaches 0.74 to 0.92 V
+       (0.54 to 0.73 V before the change).
+     - minor
+     - the capacitor on each shifter's off-state node goes to VIN, not VSS, so the latch comes up off
+     - built; the reviewer's ramps at ff 3.3 V and ss 1.6 V and 3.3 V came up off. vin_ramp runs the
+       whole circuit, but no row reads the shifters' state during the ramp
+   * - K2
+     - VIN at 3.3 V, any corner, an ARM or SINK_EN edge: the latch nodes still dip 6 to 17 mV below
+       ground and rise 1 to 5 mV above VIN, so a check with no tolerance above 3.3 V still counts them.
+     - minor
+     - none in the circuit; every full-swing node at VIN 3.3 V sits at the rating. The reviewer's
+       proposal, a tolerance for short excursions in the rating check, was not taken, because the check
+       is not eased
+     - ratings and selftest_device_ratings at every corner, listed in signoff/pending at fast
+   * - K3
+     - ARM or SINK_EN still high after EN falls: the power-down clamp and the input NMOS fight the PMOS,
+       and the shifter draws 19 to 59 uA until VOUT decays. The same before the change.
+     - minor
+     - none; the sequencer's asynchronous reset clears ARM and SINK_EN once EN_LV falls after EN
+     - pd at every corner runs EN low with the sequencer's inputs low. How soon EN_LV falls after EN is
+       not read by any row, and the sequence with EN_LV falling mid-test is run by the logic bench only

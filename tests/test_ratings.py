@@ -264,3 +264,33 @@ def test_post_prints_the_count_and_fails_without_every_case(tmp_path):
     done = subprocess.run(post, capture_output=True, text=True)
     assert done.returncode != 0
     assert "devices_over_rating" not in done.stdout
+
+
+def test_post_reads_a_named_case_and_only_that(tmp_path):
+    write_table(tmp_path / "ratings_devices.csv", ROWS)
+    time = np.linspace(0, 181e-6, 501)
+    write_case(tmp_path / "ratings_selftest.txt", {"xdut.d": np.full_like(time, 0.1), "xdut.g": np.full_like(time, 3.45)}, time)
+    post = [sys.executable, str(ROOT / "benches/post/ratings.py"), "--dir", str(tmp_path), "--case", "selftest=180e-6"]
+    done = subprocess.run(post, capture_output=True, text=True, check=True)
+    assert "devices_over_rating = 1" in done.stdout
+    assert "selftest at" in done.stdout
+    # the same file read as a run that must reach 200 us stops short
+    post[-1] = "selftest=200e-6"
+    done = subprocess.run(post, capture_output=True, text=True)
+    assert done.returncode != 0 and "ends at" in done.stderr
+    # without --case the device-rating deck's four files are needed, and none is here
+    done = subprocess.run(post[:-2], capture_output=True, text=True)
+    assert done.returncode != 0 and "devices_over_rating" not in done.stdout
+
+
+@pytest.mark.parametrize("word", ["selftest", "selftest=soon", "=1e-6", "selftest=2", "selftest=-1e-6"])
+def test_garbled_case_fails(word):
+    from ratings import parse_cases
+    with pytest.raises(MeasureError, match="NAME=SECONDS"):
+        parse_cases([word])
+
+
+def test_a_case_named_twice_fails():
+    from ratings import parse_cases
+    with pytest.raises(MeasureError, match="new name"):
+        parse_cases(["selftest=1e-4", "selftest=2e-4"])

@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, read_wrdata  # noqa: E402
 
-# transients that the deck writes, with the time that each must reach
+# transients that the device-rating deck writes, with the time that each must reach; another deck
+# names its own with --case
 CASES = {"startup": 60e-6, "enable_low": 30e-6, "no_load": 60e-6, "load_step": 42e-6}
 
 # limits read in the SG13G2 Process Specification, Rev. 1.2, section 2 (Process Control
@@ -173,14 +174,34 @@ def write_table(path, margins):
                              f"{item.margin * 1e3:.2f}", item.case, f"{item.time * 1e6:.4f}", f"{item.seconds_over * 1e9:.2f}"])
 
 
+def parse_cases(words):
+    """{case: stop time in seconds} from NAME=SECONDS words, or the device-rating deck's cases for none."""
+    if not words:
+        return dict(CASES)
+    cases = {}
+    for word in words:
+        name, _, seconds = word.partition("=")
+        try:
+            stop = float(seconds)
+        except ValueError:
+            raise MeasureError(f"case '{word}' is not NAME=SECONDS") from None
+        if not name.isidentifier() or not 0 < stop < 1 or name in cases:
+            raise MeasureError(f"case '{word}' is not NAME=SECONDS with a new name and a time under 1 s")
+        cases[name] = stop
+    return cases
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")), help="folder of the bench's run")
+    parser.add_argument("--case", action="append", default=[], metavar="NAME=SECONDS",
+                        help="a transient ratings_NAME.txt that must reach SECONDS; the device-rating deck's four when none is given")
     arguments = parser.parse_args()
     try:
+        cases = parse_cases(arguments.case)
         devices = read_devices(arguments.dir / "ratings_devices.csv")
         worst = {}
-        for case, stop in CASES.items():
+        for case, stop in cases.items():
             merge(worst, read_case(arguments.dir / f"ratings_{case}.txt", case, devices, stop))
         result = judge(devices, worst)
     except MeasureError as error:

@@ -1,6 +1,7 @@
 // the ivlng shim advances Icarus in steps of the simulation's time precision and reports a time reversal
-// when ngspice retreats after a rejected step by more than one such step; a precision of 100 ns keeps
-// the retreats at the sequencer's output edges inside one step, and the 1 MHz clock's edges fall on it
+// when ngspice retreats after a rejected step by more than one such step; a retreat is at most one analog
+// step, which the deck caps at 50 ns, so a precision of 100 ns always holds it, and the 1 MHz clock's
+// edges fall on that grid
 `timescale 100ns / 100ns
 
 // port order is the bit order of the d_cosim vectors, code[6] first
