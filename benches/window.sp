@@ -13,12 +13,13 @@ rref reference_source vref_buf 10k
 
 * output level vs, inside the window while disarmed and below it while arming, then a step from
 * 1.2 V to 1.1 V and a ramp from 1.0 to 1.4 V and back
-* the ramp slows to 0.25 mV/us within 15 mV of each threshold, because at nanoamperes the delay
-* near a threshold adds over 10 mV of apparent hysteresis on a 2 mV/us ramp
+* the ramp slows to 0.25 mV/us within 15 mV of each switching point that it crosses (1.151 V and
+* 1.267 V rising, 1.248 V and 1.132 V falling), because at nanoamperes the delay near a threshold adds
+* over 10 mV of apparent hysteresis on a 9 mV/us ramp
 * the slow segments still add about 3 mV at tt
 vvs vs 0 pwl(0 1.2 14u 1.2 14.1u 1.0 30u 1.0 30.1u 1.2 50u 1.2 50.1u 1.1 60u 1.1 60.1u 1.0 70u 1.0
-+ 80u 1.125 200u 1.155 210u 1.245 330u 1.275 340u 1.4
-+ 350u 1.4 360u 1.275 480u 1.245 490u 1.155 610u 1.125 620u 1.0 621u 1.2 650u 1.2)
++ 80u 1.136 200u 1.166 210u 1.252 330u 1.282 340u 1.4
++ 350u 1.4 360u 1.263 480u 1.233 490u 1.147 610u 1.117 620u 1.0 621u 1.2 650u 1.2)
 * divider taps at 10/19 and 10/21, from vvout instead when the power-up run follows the output
 buv uv_source 0 v = 10/19 * (({follow_output}) * v(vout) + ({follow_ramp}) * v(vs))
 bov ov_source 0 v = 10/21 * (({follow_output}) * v(vout) + ({follow_ramp}) * v(vs))

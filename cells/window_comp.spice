@@ -53,10 +53,15 @@ XMHYSSL hysteresis_lo IB supply_lo VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p 
 * switch wide because its source sits at the mirror's 0.83 V at slow cold, where body effect
 * would otherwise starve the 2.8 nA, l 0.6u is the shortest rated for a gate at vin 3.3 V
 XMHYSWL hysteresis_lo alarm_lo left_lo VSS sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* first_lo is held low while disarmed, so that arming starts from alarm_lo high and never
-* passes a false in-window pulse
-* clamp at minimum size, it only holds the node
-XMCLAMPL first_lo arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* first_lo is held low and alarm_lo high while disarmed, so that arming starts from alarm_lo high.
+* with uv just below the window, ok_lo can still pulse high for about 7 us after arming before the
+* mirror settles, so ok_lo is valid from 12 us after arm
+* clamp at minimum size, it only holds the node; l 0.6u because its gate swings to vin
+XMCLAMPL first_lo shift_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the reset pull-up switches at the clamp's edge, so the gain device's channel charge is taken from vin;
+* with the clamp on arm_b alone it drove alarm_lo to -0.31 V at disarm. minimum width at l 0.5u for
+* vgs up to vin
+XMRESETL alarm_lo shift VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * high comparator, alarm_hi high while OV is above VREF_BUF
 * sizes as in the low comparator
@@ -71,14 +76,13 @@ XMLOADH alarm_hi IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.6
 XMHYSCH first_hi IB supply_hi VIN sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMHYSSH hysteresis_hi IB supply_hi VIN sg13_hv_pmos w=0.8u l=20u ng=1 as=0.272p ad=0.272p ps=3.28u pd=3.28u
 XMHYSWH hysteresis_hi alarm_hi left_hi VSS sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMCLAMPH first_hi arm_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCLAMPH first_hi shift_n VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRESETH alarm_hi shift VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-down clamps: with EN low VOUT is held at 0 V, so arm_b is dead and the level shifter and the
-* alarm lines would float and drift into their thresholds; EN_N holds them at the disarmed state
-* minimum size at the 3.3 V gate rating, they only hold nodes
+* power-down clamp: with EN low VOUT is held at 0 V, so arm_b is dead and the level shifter would
+* float; EN_N holds it disarmed, and the disarmed shifter holds first_lo and first_hi low and the alarm
+* lines at VIN. minimum size at the 3.3 V gate rating, it only holds the node
 XMPDSHIFT shift EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPDALO alarm_lo EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPDAHI alarm_hi EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output gates on vout, ok = nor(alarm, arm_b)
 * alarm inputs at l 0.5u pmos and 0.6u nmos because they swing to vin

@@ -385,8 +385,10 @@ Comparator alarm nodes below ground at disarm
    clamp pulls first_lo from 0.9 V to ground in about 1 ns, and the channel charge of the gain device
    (0.5u x 20u) falls into alarm_lo, which only its 25 nA load holds. A clamp at l 40 um cut the alarm
    dip to 55 mV but let first_lo fall to -0.38 V through the input pair as the supply switch opened
-   (the window_comp schematic alone at fast and slow with ARM through 1 kOhm, not kept). Fix: none yet;
-   the count is listed in signoff/pending under selftest_device_ratings.
+   (the window_comp schematic alone at fast and slow with ARM through 1 kOhm, not kept). Fix: the clamps
+   take their gate from shift_n, and a PMOS from each alarm line to VIN, gated by shift, switches at the
+   same edge and supplies the gain device's charge (design review, W1 to W3). The block alone then
+   holds the alarm lines above -6 mV and first_lo above -20 mV at disarm at fast and slow.
 
 Model
 -----
@@ -517,6 +519,16 @@ Devices over their rating at fast (attempts)
 
    The row stays open. The remaining devices need each coupled node held inside the rails, and IN_DN
    needs the VSS-referenced input.
+
+Window threshold read on the fast part of the ramp
+   Symptom: after the window_comp change for the disarm dip, one of 16 mismatch samples of the window
+   bench at fast read the over-voltage threshold 1.59% low with 46 mV of hysteresis (19 mV in the
+   others), so window_hi_mismatch read -1.45% at 3 sigma against 1.2% (signoff sim window at fast with
+   16 samples; the row runs at tt, where it read -0.65%). Cause: the ramp's slow segments were centred
+   on the two thresholds, not on the four switching points, so the over-voltage recovery at 1.248 V sat
+   only 3 mV inside its slow segment, and that sample's recovery fell on the 9 mV/us part, where the
+   comparator's 3 to 4 us decision adds over 20 mV. Fix: each slow segment is centred on the switching
+   point that it crosses, with 15 mV either side, at the same 0.25 mV/us.
 
 Layout
 ------

@@ -391,3 +391,49 @@ state held, and ran neither the whole circuit nor the real cells. The change was
      - none; the sequencer's asynchronous reset clears ARM and SINK_EN once EN_LV falls after EN
      - pd at every corner runs EN low with the sequencer's inputs low. How soon EN_LV falls after EN is
        not read by any row, and the sequence with EN_LV falling mid-test is run by the logic bench only
+
+Window comparator at disarm
+---------------------------
+
+With the shifters mended, the worst device of the self-test at fast was window_comp's alarm load at
+disarm (design notes, 'Comparator alarm nodes below ground at disarm'). Moving the disarm clamps of
+first_lo and first_hi onto shift_n and adding a pull-up from each alarm line to VIN, gated by shift and
+switched off by EN_N in power-down, was proposed and read by one reviewer who saw only the requirement,
+the plan and the proposal, and who ran the block alone in ngspice at tt, slow and fast, the crossings,
+sf and fs. The reviewer found the disarm dip gone (-7 to +16 mV against -0.41 to -0.52 V), the
+thresholds within 0.07 mV of their old values and no change in static current or in the open-tail
+fault's detection, and ran neither the whole circuit with the sequencer, mismatch nor the extracted
+layout. The change was built with the fix of W2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - UV 10 mV below VREF_BUF (VOUT 6.6% low) while arming: OK_LO is high for about 7 us (3.3 to
+       10.2 us after ARM at tt) before the mirror settles, against a comment that claimed no false
+       in-window pulse. Present before the change.
+     - minor
+     - the comment now gives OK_LO as valid from 12 us after ARM; the sequencer samples only the last
+       4 cycles of each 40 us window
+     - not read by a row: window arms with VOUT inside the window only, and selftest runs a good part
+   * - W2
+     - EN falling while ARM is still high: the power-down clamps pull the alarm lines to their in-window
+       level while the proposal's pull-ups are switched off, so OK_LO follows VOUT down (1.14 V 1 us
+       after EN falls). Present before the change.
+     - minor
+     - the pull-ups go straight to VIN without the EN_N switch, and the alarm lines' power-down clamps
+       are removed: the disarmed shifter holds first_lo low and the alarm lines at VIN in power-down.
+       OK_LO then falls within 0.5 us of EN in the reviewer's bench
+     - pd and ratings (EN low) at every corner; EN falling mid-test is run by the logic bench only
+   * - W3
+     - A few devices still sit 6 to 21 mV over 3.3 V at fast from rail undershoot at the edges (first_lo
+       -17 mV), so a check with no tolerance still counts them.
+     - minor
+     - none in the circuit (see K2)
+     - selftest_device_ratings at every corner, listed in signoff/pending at fast
