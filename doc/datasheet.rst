@@ -52,42 +52,72 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit bf69d78 on a clean clone (2026-12-25). Corners: tt (VIN 2.5 V, 27 C), slow
-(ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V, 125 C, bcs). A figure is
-the worst over the corners listed unless the row says otherwise.
+From the CI run of commit 9f750da on a clean clone (2026-12-25, started 04:13 UTC). Corners: tt
+(VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
+125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
+rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks
+with the extracted core.
 
-=========================================== ================ ===================== ========== ===============
-parameter                                   limit            value                 corners    source
-=========================================== ================ ===================== ========== ===============
-output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1965 to 1.1989 V    all        extracted core
-ground current at 10 mA                     at most 6 uA     4.82 uA               tt         extracted core
-undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   327 mV (277 at tt)    all        extracted core
-overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   170 mV (150 at tt)    all        extracted core
-line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.17%                 all        extracted core
-loop phase margin, 100 uA to 10 mA          at least 45 deg  72.8 deg              all        extracted core
-supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.5 at tt)  all        extracted core
-start-up from EN to 90%, 10 mA              at most 20 us    15.1 us (10.3 at tt)  all        extracted core
-start-up peak                               at most 1.32 V   1.2001 V              all        extracted core
-power-down input current, 125 C (stretch)   at most 100 nA   205 nA (71 at tt)     all        extracted core
-output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1838 to 1.2139 V    tt         extracted core
-unloaded output, 60 us to 300 us            at most 1.27 V   1.2231 V              all        extracted core
-=========================================== ================ ===================== ========== ===============
+=========================================== ================ ======================= ========== ===============
+parameter                                   limit            value                   corners    source
+=========================================== ================ ======================= ========== ===============
+output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1969 to 1.1989 V      all        extracted core
+DC error, 3 sigma of 30 mismatch samples    within 3%        -1.58% to +1.42%        all        model
+output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1840 to 1.2171 V      tt         extracted core
+ground current at 10 mA                     at most 6 uA     4.66 uA                 tt         extracted core
+undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   328 mV (277 at tt)      all        extracted core
+overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt)      all        extracted core
+line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.145%                  all        extracted core
+loop phase margin, 100 uA to 10 mA          at least 45 deg  72.7 deg                all        extracted core
+supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.6 at tt)    all        extracted core
+output noise, 100 Hz to 100 kHz, 10 mA      none             141 uV rms (179 at fast) tt         extracted core
+noise model against the transistors         within 25%       -0.21% to +0.08%        all        model
+start-up from EN to 90%, 10 mA              at most 20 us    19.6 us (9.7 at tt)     all        extracted core
+start-up peak                               at most 1.32 V   1.2004 V                all        extracted core
+unloaded output, 60 us to 300 us            at most 1.27 V   1.2217 V                all        extracted core
+power-down input current, 125 C (stretch)   at most 100 nA   206 nA (71 at tt)       all        extracted core
+=========================================== ================ ======================= ========== ===============
+
+The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
+device, the divider and the output capacitor at 10 mA, with ideal 100 nA bias legs), which leaves out
+the bias block's own noise. The model adds each block's noise from its own .noise run through the loop
+gain and agrees with it within 0.21%.
 
 The undershoot and overshoot rows are not met. The derivative amplifier's inputs are diodes at
 200 nA, so VOUT must move about 100 mV before Cf's current flows, and its two halves then act as a
 relay. The record of what was tried is in the design notes ('Undershoot above the limit', 'Line
 step'). Two more behaviours are outside the intended operation and are listed as open: with EN tied
-to VIN while VIN ramps in 2 us, VOUT rises to 1.73 V at tt and 1.93 V at fast for up to 58 us, and a
+to VIN while VIN ramps in 2 us, VOUT rises to 1.66 V at tt and 1.91 V at fast for up to 58 us, and a
 VIN step of 1 V in 1 us moves VOUT by up to 1 V. EN must therefore be held low until VIN is present,
 and VIN must not step faster than the regulator's line rejection allows.
 
-.. image:: load_step_tt.png
+At the fast corner, with VIN at exactly the kit's 3.3 V maximum and 125 C, about a hundred devices
+exceed the kit's 3.3 V rating for nanoseconds to microseconds during start-up, at the enable and load
+edges and through the self-test, the worst by 127 mV: the derivative amplifier's falling-edge input is
+carried above VIN by Cf at start-up and with no load. No device exceeds its rating at tt or slow. The
+count is listed as open (design notes, 'Devices over their rating at fast').
 
-.. image:: loop_tt.png
+The plots below are generated by doc/plots.py (make plots) from the run folders of the same CI run.
 
-.. image:: psr_tt.png
+.. figure:: load_step_tt.png
 
-.. image:: startup_tt.png
+   Load step at tt, 100 uA to 10 mA and back in 100 ns, extracted core.
+
+.. figure:: loop_tt.png
+
+   Loop gain and phase at tt at 100 uA, 1 mA and 10 mA, broken at the output (Tian), extracted core.
+
+.. figure:: psr_tt.png
+
+   Supply rejection at tt and 10 mA, extracted core.
+
+.. figure:: startup_tt.png
+
+   Start-up from EN at tt into 120 Ohm, extracted core.
+
+.. figure:: noise_tt.png
+
+   Output noise density at tt and 10 mA, the model against the .noise run of the closed loop.
 
 Self-test
 ---------
@@ -108,14 +138,24 @@ low again      1, 1            1     40         OK_LO and OK_HI high, LOAD_FLAG 
 done           0, 0            0     until reset PASS written once, DONE high
 ============== =============== ===== ========== ===================================================
 
-A part whose comparator is dead, whose output is stuck, whose sink never steps or whose regulator
-leaves the window reads PASS low. The window thresholds sit at -5% and +5% of 1.2 V within 0.2%
-(schematic, all corners), and the load flag rises between 3.5 mA (slow) and 7.1 mA (fast) of pass
-current (schematic of load_flag with the bias block, from the bench load_flag).
+The self-test reads PASS high at tt, slow and fast on the whole circuit with the extracted core and
+the sequencer running in Icarus, and DONE rises 131.5 us after TEST (selftest bench). A part whose
+sink never steps reads PASS low at every corner. With a model of the analog side, the self-checking
+Icarus testbench also reads PASS low for a sink stuck at the high code, a load flag stuck high, OK_LO
+stuck at 0, OK_HI stuck at 1 and OK outputs high while disarmed. A comparator
+whose tail is open is not caught at tt and slow, because its hysteresis current, which comes from the
+comparator's supply switch, charges the first stage and OK_LO rises late in the first window.
+
+The window thresholds sit at -5% and +5% of 1.2 V within 0.2% (schematic, all corners), with 0.65% at
+3 sigma of 16 mismatch samples at tt, and OK_LO and OK_HI are valid from 12 us after ARM. LOAD_FLAG
+rises at 72% to 84% and falls at 64% to 74% of the sink's own code-100 current (schematic of
+load_flag with the sink's gate line, all corners), so a sink that steps to less than 72% of its
+code-100 current reads PASS low.
 
 The sequencer passes its self-checking Icarus testbench with no failure and no unknown output after
-reset, and goes through the kit's stock OpenROAD flow with no violation and positive slack at the slow
-and fast corners with a 5% derate (flow bench).
+reset. Through the kit's stock OpenROAD flow it routes with no violation, with setup slack of 798.5 ns
+(slow) and 799.3 ns (fast) against the 1 us clock and hold slack of 0.70 ns and 0.18 ns, each with a
+5% derate (flow bench).
 
 Integration
 -----------

@@ -354,7 +354,7 @@ Time reversal in the sequencer's co-simulation
    precision, so no retreat can exceed one step of it. Verilog's timescale allows no precision between
    100 ns and 1 us, and 1 us would take the clock's falling edges off the grid. Maximum steps of 90 ns and
    100 ns stopped the fast run with the open comparator tail on "timestep too small" at 26.5 us, during
-   start-up (signoff sim selftest at fast with open_tail=1, on the tree of this change).
+   start-up (signoff sim selftest at fast with open_tail=1, on commit 24322cf with only the step changed).
 
 Open comparator tail not caught
    Symptom: with the tail of window_comp's low comparator open (the device's multiplier altered to 1e-6),
@@ -373,8 +373,8 @@ Level shifter nodes below ground
    node of about 11 fF. Fix: NMOS keepers make the pair a latch of two inverters, and 50 fF of MIM
    capacitance on each node lowers the coupling ratio; the off-state node's capacitor goes to VIN so
    that the latch comes up off (design review, K1 to K3). The shifter alone then dips 7 to 47 mV
-   (from 360 to 660 mV) over ss, ff, 1.6 V and 3.3 V and flips within 71 ns, and the worst node at
-   the self-test's arming edge dips 17 mV at fast (signoff sim selftest at fast, commit of this entry).
+   (from 360 to 660 mV) over ss, ff, 1.6 V and 3.3 V and flips within 71 ns, and the worst device at
+   the self-test's arming edge is 21 mV over its rating at fast (selftest in the CI run of 9f750da).
    Keepers wider than 2 um gave no further gain, and slower input NMOS at 1u/2u no longer win against
    the PMOS at slow and 3.3 V.
 
@@ -388,7 +388,9 @@ Comparator alarm nodes below ground at disarm
    (the window_comp schematic alone at fast and slow with ARM through 1 kOhm, not kept). Fix: the clamps
    take their gate from shift_n, and a PMOS from each alarm line to VIN, gated by shift, switches at the
    same edge and supplies the gain device's charge (design review, W1 to W3). The block alone then
-   holds the alarm lines above -6 mV and first_lo above -20 mV at disarm at fast and slow.
+   holds the alarm lines above -6 mV and first_lo above -20 mV at disarm at fast and slow, and over the
+   whole self-test at fast no device is more than 16 mV over its rating at disarm (selftest in the CI
+   run of 9f750da).
 
 Model
 -----
@@ -518,7 +520,9 @@ Devices over their rating at fast (attempts)
       coupled excursions do not come from the edges' speed.
 
    The row stays open. The remaining devices need each coupled node held inside the rails, and IN_DN
-   needs the VSS-referenced input.
+   needs the VSS-referenced input. With the load flag and the rising half's input mirror at 1 um the
+   count rose to 109 and the worst to 126.7 mV on IN_DN (CI run of 56dfaac); with the level shifters
+   and window_comp mended (see Self-test) it reads 99, worst 127.1 mV (CI run of 9f750da).
 
 Window threshold read on the fast part of the ramp
    Symptom: after the window_comp change for the disarm dip, one of 16 mismatch samples of the window

@@ -26,35 +26,44 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit bf69d78 on a clean clone with an empty HOME (2026-12-25, started 00:26 UTC;
-`.ci/run` wall time 1143 s, against an aim of 15 min, with three other simulation jobs sharing the machine). `signoff run signoff/reckon_rail.toml` gave
-SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave
-SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught). The whole-circuit benches simulate
-ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn layout with wire capacitance, and
-every other block from its schematic. The block benches refbuf, window, sink, sink_loop, bias_start,
-deriv_amp, deriv_idle and offset simulate their blocks' schematics. Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors
-and capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst over the corners listed.
+From the CI run of commit 9f750da on a clean clone with an empty HOME (2026-12-25, started 04:13 UTC;
+`.ci/run` wall time 2260 s, against an aim of 20 min: the self-test, the model's 90 samples and the two
+planted circuit faults take most of it). `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with
+every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero
+DRC errors, LVS match, the layout fault caught). The three planted faults of reckon_rail were caught: the
+feedback taken from the UV tap (vout_typ), an error-amplifier input finger at another width (dc_error)
+and PASS written from the last window only (logic_failures).
+The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
+layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
+sink, sink_loop, bias_start, load_flag, deriv_amp, deriv_idle and offset simulate their blocks'
+schematics, and the model's block runs use the extracted core. Corners: tt (VIN 2.5 V, 27 C), slow (ss,
+VIN 1.6 V, -40 C, resistors and capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst
+over the corners listed.
 
 Rows of the specification:
 
 | row | limit | result | corners | netlist | status |
 |---|---|---|---|---|---|
-| vout_typ | 1.164 to 1.236 V | 1.1979 to 1.1980 V | tt | extracted core | met |
-| vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1965 to 1.1989 V | tt, slow, fast | extracted core | met |
-| ground_current at 10 mA | at most 6 uA | 4.82 uA | tt | extracted core | met |
-| undershoot | at most 120 mV | 327 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
-| overshoot | at most 120 mV | 170 mV (150 at tt) | tt, slow, fast | extracted core | unmet, pending |
-| line_min_input | within 1% | 0.17% | tt, slow, fast | extracted core | met |
-| phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
-| core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.8 deg | tt, slow, fast | extracted core | met |
-| psr_1khz at 10 mA | at least 40 dB | 40.8 dB | tt, slow, fast | extracted core | met |
-| startup_time | at most 20 us | 15.1 us | tt, slow, fast | extracted core | met |
-| startup_peak | at most 1.32 V | 1.2001 V | tt, slow, fast | extracted core | met |
+| vout_typ | 1.164 to 1.236 V | 1.1978 to 1.1980 V | tt | extracted core | met |
+| vout (100 uA, 10 mA) | 1.164 to 1.236 V | 1.1969 to 1.1989 V | tt, slow, fast | extracted core | met |
+| ground_current at 10 mA | at most 6 uA | 4.66 uA | tt | extracted core | met |
+| undershoot | at most 120 mV | 328 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| overshoot | at most 120 mV | 207 mV (162 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| line_min_input | within 1% | 0.145% | tt, slow, fast | extracted core | met |
+| phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
+| core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
+| psr_1khz at 10 mA | at least 40 dB | 40.8 dB (43.6 at tt) | tt, slow, fast | extracted core | met |
+| startup_time | at most 20 us | 19.6 us (9.7 at tt) | tt, slow, fast | extracted core | met |
+| startup_peak | at most 1.32 V | 1.2004 V | tt, slow, fast | extracted core | met |
+| dc_error, 3 sigma of 30 | within 3% | -1.58% to +1.42% | tt, slow, fast | model on the extracted core | met |
+| noise_agreement | within 25% | -0.21% | tt, slow, fast | model against the closed loop's .noise | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
 | bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
-| pd_current at 125 C (stretch) | at most 100 nA | 205 nA (71 at tt) | tt, slow, fast | extracted core | stretch, unmet |
-| dc_error, noise_agreement | model rows | not built | | | pending |
-| selftest_pass, logic, flow | self-test rows | not built | | | pending |
+| selftest_pass | 1 | 1 | tt, slow, fast | extracted core, sequencer in Icarus | met |
+| logic_failures, logic_unknown_outputs | 0 | 0, 0 | none (Icarus) | RTL | met |
+| flow_violations | 0 | 0 | none (stock flow) | routed sequencer | met |
+| flow slack, slow and fast, 5% derate | at least 0 ns | setup 798.5 and 799.3, hold 0.70 and 0.18 | slow, fast | routed sequencer | met |
+| pd_current at 125 C (stretch) | at most 100 nA | 206 nA (71 at tt) | tt, slow, fast | extracted core | stretch, unmet |
 
 The project's own rows:
 
@@ -62,26 +71,32 @@ The project's own rows:
 |---|---|---|---|---|---|
 | sink_accuracy | at most 15% | 9.36% | tt, slow, fast | schematic | met |
 | window_lo_threshold, window_hi_threshold | within 0.2% | -0.115%, 0.128% | tt, slow, fast | schematic | met |
-| window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 9.3 uV | tt, slow, fast | schematic | met |
+| window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 0.33 uV | tt, slow, fast | schematic | met |
 | sink_loop_phase_margin | at least 45 deg | 79.1 deg | tt, slow, fast | schematic | met |
-| deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -30.0 dB | tt, slow, fast | extracted core | met |
+| deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -43.9 dB | tt, slow, fast | extracted core | met |
 | fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
 | gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
 | enlv_delay | at least 22 us | 23.0 us | tt, slow, fast | schematic | met |
 | ringing_flag | at most 0 | 1 | tt, slow, fast | extracted core | unmet, pending |
-| deriv_input_swing | at most 10 mV | 84.9 mV | tt, slow, fast | schematic | unmet, pending |
+| deriv_input_swing | at most 10 mV | 84.6 mV | tt, slow, fast | schematic | unmet, pending |
 | deriv_transfer_monotonic | at most 0 | 0 | tt, slow, fast | schematic | met |
 | deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
-| deriv_idle_gm | at most 25 uS | 0.27 uS | tt, slow, fast | schematic | met |
-| deriv_idle_gate_current | within 10 nA | 4.47 nA | tt, slow, fast | schematic | met |
+| deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
+| deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
 | device_ratings | at most 0 | 99 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
-| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1838 to 1.2139 V | tt | extracted core | met |
-| deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 1.18 nA | tt | schematic | met |
-| window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.35%, 0.67% | tt | schematic | met |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1840 to 1.2171 V | tt | extracted core | met |
+| deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
+| window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
-| vout_no_load | at most 1.27 V | 1.2231 V | tt, slow, fast | extracted core | met |
-| vin_ramp_peak | at most 1.32 V | 1.929 V (1.726 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| vout_no_load | at most 1.27 V | 1.2217 V | tt, slow, fast | extracted core | met |
+| vin_ramp_peak | at most 1.32 V | 1.909 V (1.660 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| flag_threshold_rise | 70% to 88% of code 100 | 72.1% to 83.6% | tt, slow, fast | schematic | met |
+| flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 73.9% | tt, slow, fast | schematic | met |
+| flag_disarmed, flag_unloaded | at most 0.1 V | 89 nV | tt, slow, fast | schematic | met |
+| selftest_device_ratings | at most 0 | 125 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
+| selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
+| selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
 
 The corner crossings (slow and cold, fast and hot at 1.6 V, passives against transistors) are run outside
 CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
