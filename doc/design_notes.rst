@@ -534,6 +534,16 @@ Window threshold read on the fast part of the ramp
    comparator's 3 to 4 us decision adds over 20 mV. Fix: each slow segment is centred on the switching
    point that it crosses, with 15 mV either side, at the same 0.25 mV/us.
 
+Mismatch sample stopped at a crossing
+   Symptom: in make crossings at dc07ac0, sample 16 of reg's 16-sample vout_mismatch at the crossing
+   slow_passives_bcs stopped with "timestep too small" on vref at 34.7 us, so the row reads not
+   measured there (Corner crossings). The same deck reran with the same failure outside signoff. Cause:
+   not isolated. The stop falls 4.7 us after reg's 10 mA load edge and 2.1 us after the time at which
+   EN_LV rises in bias_start at this crossing (27.6 us after EN), so near the EN_LV delay latch, for
+   which reg's current tolerance was raised to 10 pA before. The same sample ran to 1.19838 V with abstol at 100 pA, with vntol at 10 uV
+   and with a maximum step of 100 ns, and the other 15 samples ran as the deck stands. Fix: none yet,
+   because one sample cannot show which change holds. The failure is listed in signoff/pending.
+
 Layout
 ------
 
