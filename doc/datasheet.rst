@@ -70,7 +70,7 @@ overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt) 
 line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.145%                  all        extracted core
 loop phase margin, 100 uA to 10 mA          at least 45 deg  72.7 deg                all        extracted core
 supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.6 at tt)    all        extracted core
-output noise, 100 Hz to 100 kHz, 10 mA      none             141 uV rms (179 at fast) tt         extracted core
+output noise, 100 Hz to 100 kHz, 10 mA      none             179 uV rms (141 at tt)  all        extracted core
 noise model against the transistors         within 25%       -0.21% to +0.08%        all        model
 start-up from EN to 90%, 10 mA              at most 20 us    19.6 us (9.7 at tt)     all        extracted core
 start-up peak                               at most 1.32 V   1.2004 V                all        extracted core
@@ -127,16 +127,16 @@ after EN (23 us at fast, 39 us at slow), once VOUT has started. A sequence start
 rising edge of TEST. Both OK outputs and the load flag pass through two flip-flops, and each window is
 sampled in its last 4 cycles.
 
-============== =============== ===== ========== ===================================================
-step           SINK_EN, CODE   ARM   cycles     expected in the last 4 cycles
-============== =============== ===== ========== ===================================================
+============== =============== ===== =========== ===================================================
+step           SINK_EN, CODE   ARM   cycles      expected in the last 4 cycles
+============== =============== ===== =========== ===================================================
 idle (reset)   0, 0            0     until TEST
-disarmed       0, 0            0     8          OK_LO and OK_HI low
-low            1, 1 (100 uA)   1     40         OK_LO and OK_HI high, LOAD_FLAG low
-high           1, 100 (10 mA)  1     40         OK_LO and OK_HI high, LOAD_FLAG high
-low again      1, 1            1     40         OK_LO and OK_HI high, LOAD_FLAG low
+disarmed       0, 0            0     8           OK_LO and OK_HI low
+low            1, 1 (100 uA)   1     40          OK_LO and OK_HI high, LOAD_FLAG low
+high           1, 100 (10 mA)  1     40          OK_LO and OK_HI high, LOAD_FLAG high
+low again      1, 1            1     40          OK_LO and OK_HI high, LOAD_FLAG low
 done           0, 0            0     until reset PASS written once, DONE high
-============== =============== ===== ========== ===================================================
+============== =============== ===== =========== ===================================================
 
 The self-test reads PASS high at tt, slow and fast on the whole circuit with the extracted core and
 the sequencer running in Icarus, and DONE rises 131.5 us after TEST (selftest bench). A part whose

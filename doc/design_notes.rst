@@ -366,7 +366,7 @@ Open comparator tail not caught
 Level shifter nodes below ground
    Symptom: the device-rating check over the self-test counted 118 devices at fast, the worst 517 mV
    over: at each ARM or SINK_EN edge a latch node of the level shifters in window_comp, load_flag and
-   load_sink fell to -0.52 V for about 1 ns, so the opposite PMOS saw |VGS| of 3.82 V and a drain
+   load_sink fell to -0.52 V for about 1 ns, so the opposite PMOS saw 3.82 V from gate to source and a drain
    junction was forward-biased (selftest at fast, the sequencer in Icarus). Cause: the input NMOS of the
    falling node turns off one inverter delay before the other input pulls the opposite node from VIN
    to ground in about 1 ns, and that edge couples through the PMOS gate (0.5u x 4u) into the floating
@@ -380,7 +380,7 @@ Level shifter nodes below ground
 
 Comparator alarm nodes below ground at disarm
    Symptom: after the shifter fix, the worst device of the self-test at fast is window_comp's load of
-   alarm_lo, |VDS| 3.61 V for about 150 ns when ARM falls at the end of the test (alarm_lo and alarm_hi
+   alarm_lo, 3.61 V from drain to source for about 150 ns when ARM falls at the end of the test (alarm_lo and alarm_hi
    at -0.31 V, and -0.51 V at slow with VIN 1.6 V, where it is within the rating). Cause: the disarm
    clamp pulls first_lo from 0.9 V to ground in about 1 ns, and the channel charge of the gain device
    (0.5u x 20u) falls into alarm_lo, which only its 25 nA load holds. A clamp at l 40 um cut the alarm
