@@ -28,8 +28,8 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 From the CI run of commit 9f750da on a clean clone with an empty HOME (2026-12-25, started 04:13 UTC;
 `.ci/run` wall time 2260 s, against an aim of 20 min: the self-test, the model's 90 samples and the two
-planted circuit faults take most of it). The CI run of 03bdd68, whose changes from 9f750da are in the
-docs and the pending reasons, gave the same figures in 2116 s. `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with
+planted circuit faults take most of it). The CI run of 03bdd68, whose changes from 9f750da are in the docs,
+the plots and signoff/pending, gave the same figures in 2116 s. `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with
 every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero
 DRC errors, LVS match, the layout fault caught). The three planted faults of reckon_rail were caught: the
 feedback taken from the UV tap (vout_typ), an error-amplifier input finger at another width (dc_error)
