@@ -138,8 +138,9 @@ low again      1, 1            1     40          OK_LO and OK_HI high, LOAD_FLAG
 done           0, 0            0     until reset PASS written once, DONE high
 ============== =============== ===== =========== ===================================================
 
-The self-test reads PASS high at tt, slow and fast on the whole circuit with the extracted core and
-the sequencer running in Icarus, and DONE rises 131.5 us after TEST (selftest bench). A part whose
+The figures of this section come from the CI run of 9f750da, as those above. The self-test reads PASS
+high at tt, slow and fast on the whole circuit with the extracted core and the sequencer running in
+Icarus, and DONE rises 131.5 us after TEST at tt (selftest bench). A part whose
 sink never steps reads PASS low at every corner. With a model of the analog side, the self-checking
 Icarus testbench also reads PASS low for a sink stuck at the high code, a load flag stuck high, OK_LO
 stuck at 0, OK_HI stuck at 1 and OK outputs high while disarmed. A comparator

@@ -373,10 +373,11 @@ Level shifter nodes below ground
    node of about 11 fF. Fix: NMOS keepers make the pair a latch of two inverters, and 50 fF of MIM
    capacitance on each node lowers the coupling ratio; the off-state node's capacitor goes to VIN so
    that the latch comes up off (design review, K1 to K3). The shifter alone then dips 7 to 47 mV
-   (from 360 to 660 mV) over ss, ff, 1.6 V and 3.3 V and flips within 71 ns, and the worst device at
-   the self-test's arming edge is 21 mV over its rating at fast (selftest in the CI run of 9f750da).
-   Keepers wider than 2 um gave no further gain, and slower input NMOS at 1u/2u no longer win against
-   the PMOS at slow and 3.3 V.
+   (from 360 to 660 mV) at fast, slow and slow at 3.3 V and flips within 43 ns (design/level_shifter_edges.py,
+   which also runs the attempts; 71 ns at ss, 125 C and 1.6 V in the review's runs), and the worst
+   device at the self-test's arming edge is 21 mV over its rating at fast (selftest in the CI run of
+   9f750da). Keepers of 4 um and 8 um gave no further gain, and input NMOS at 1u/2u, which slow the edge,
+   no longer flip the latch at slow and 3.3 V.
 
 Comparator alarm nodes below ground at disarm
    Symptom: after the shifter fix, the worst device of the self-test at fast is window_comp's load of
@@ -384,8 +385,9 @@ Comparator alarm nodes below ground at disarm
    at -0.31 V, and -0.51 V at slow with VIN 1.6 V, where it is within the rating). Cause: the disarm
    clamp pulls first_lo from 0.9 V to ground in about 1 ns, and the channel charge of the gain device
    (0.5u x 20u) falls into alarm_lo, which only its 25 nA load holds. A clamp at l 40 um cut the alarm
-   dip to 55 mV but let first_lo fall to -0.38 V through the input pair as the supply switch opened
-   (the window_comp schematic alone at fast and slow with ARM through 1 kOhm, not kept). Fix: the clamps
+   dip to 55 mV but let first_lo fall to -0.38 V through the input pair as the supply switch opened,
+   and the reset pull-ups alone, with the clamps still on arm_b, halved the dip (design/window_disarm.py,
+   the window_comp schematic alone at fast and slow, on the tree of 9f750da; not kept). Fix: the clamps
    take their gate from shift_n, and a PMOS from each alarm line to VIN, gated by shift, switches at the
    same edge and supplies the gain device's charge (design review, W1 to W3). The block alone then
    holds the alarm lines above -6 mV and first_lo above -20 mV at disarm at fast and slow, and over the
