@@ -104,9 +104,30 @@ def count_violations(reports, logs):
     return drc + count_antenna(route_log) + unrouted
 
 
+DRV_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
+
+
+def count_drv(log):
+    """Slew, capacitance and fanout violations that one timing session counted."""
+    for line in log.splitlines():
+        if line.startswith("drv ") and not re.fullmatch(r"drv (\w+) \S+", line):
+            raise ReportError(f"unread line in the timing log: {line!r}")
+    total = 0
+    for check in DRV_CHECKS:
+        found = re.findall(rf"^drv {check} (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise ReportError(f"{len(found)} counts of {check} violations in the timing log, not one")
+        total += parse_count(found[0], f"{check} violations")
+    listed = re.findall(r"^drv (\w+) ", log, re.M)
+    if sorted(listed) != sorted(DRV_CHECKS):
+        raise ReportError(f"unknown design-rule counts in the timing log: {listed}")
+    return total
+
+
 def read_timing(log):
     check_annotation(log)
-    return worst_slacks(log)
+    setup, hold = worst_slacks(log)
+    return setup, hold, count_drv(log)
 
 
 def worst_slacks(log):
@@ -197,9 +218,10 @@ def main():
     log_dir = Path(os.environ.get("SIGNOFF_DIR") or WORK_HOME)
     figures = {}
     for corner in ("slow", "fast"):
-        setup, hold = run_sta(sta, corner, flow_home, results, log_dir / f"sta_{corner}.log")
+        setup, hold, drv = run_sta(sta, corner, flow_home, results, log_dir / f"sta_{corner}.log")
         figures[f"{corner}_setup_ns"] = setup
         figures[f"{corner}_hold_ns"] = hold
+        violations += drv
 
     print(f"violations = {violations}")
     for name, value in figures.items():

@@ -24,3 +24,9 @@ foreach delay {max min} {
   }
   puts "worst $delay [format %.4f [worst_slack -$delay]]"
 }
+
+# design-rule violations of slew, capacitance and fanout at this corner
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "drv max_slew [sta::max_slew_violation_count]"
+puts "drv max_capacitance [sta::max_capacitance_violation_count]"
+puts "drv max_fanout [sta::max_fanout_violation_count]"

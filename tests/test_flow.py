@@ -97,13 +97,13 @@ def test_garbled_count(run_folders, garbled):
 # slacks
 
 def test_known_slacks():
-    assert flow.read_timing(case("flow_sta.log")) == (3.25, 0.05)
+    assert flow.read_timing(case("flow_sta.log")) == (3.25, 0.05, 3)
 
 
 @pytest.mark.parametrize("delay", ["max", "min"])
 @pytest.mark.parametrize("values", [["2.5000", "-0.3000"], ["-0.3000", "2.5000"]])
 def test_worst_path_either_order(delay, values):
-    setup, hold = flow.read_timing(with_paths(delay, values))
+    setup, hold, _ = flow.read_timing(with_paths(delay, values))
     assert (setup if delay == "max" else hold) == -0.3
     assert (hold if delay == "max" else setup) == (0.05 if delay == "max" else 3.25)
 
@@ -134,5 +134,37 @@ def test_driver_without_parasitics():
 
 def test_annotation_report_missing():
     text = case("flow_sta.log").replace("unannotated drivers", "drivers")
+    with pytest.raises(ReportError):
+        flow.read_timing(text)
+
+
+# slew, capacitance and fanout violations
+
+@pytest.mark.parametrize("check, count, total", [("max_slew", 7, 8), ("max_capacitance", 4, 6),
+                                                 ("max_fanout", 5, 8)])
+def test_each_drv_count_adds(check, count, total):
+    text = case("flow_sta.log")
+    text = "\n".join(f"drv {check} {count}" if line.startswith(f"drv {check} ") else line
+                      for line in text.splitlines()) + "\n"
+    assert flow.read_timing(text)[2] == total
+
+
+@pytest.mark.parametrize("check", flow.DRV_CHECKS)
+def test_drv_count_missing(check):
+    text = "".join(line for line in case("flow_sta.log").splitlines(keepends=True)
+                   if not line.startswith(f"drv {check} "))
+    with pytest.raises(ReportError):
+        flow.read_timing(text)
+
+
+@pytest.mark.parametrize("line", ["drv max_slew 2\n", "drv max_transition 0\n", "drv max_fanout\n"])
+def test_drv_count_repeated_unknown_or_cut(line):
+    with pytest.raises(ReportError):
+        flow.read_timing(case("flow_sta.log") + line)
+
+
+@pytest.mark.parametrize("value", ["two", "1.0", "-1"])
+def test_drv_count_garbled(value):
+    text = case("flow_sta.log").replace("drv max_capacitance 1", f"drv max_capacitance {value}")
     with pytest.raises(ReportError):
         flow.read_timing(text)

@@ -100,6 +100,58 @@ module selftest_seq_tb;
       .done(held_by_en_lv[3])
   );
 
+  // reference model of the sequence, from the pins alone: a start is the second clock edge that sees
+  // TEST and EN_LV high after reset, and every input reaches the checks two clock edges after it is
+  // sampled, through the synchroniser
+  localparam int SAMPLE_CYCLES = 4;
+  localparam int START_EDGES = 3;
+  localparam int LAST_CHECK = IDLE_CYCLES + 3 * WINDOW_CYCLES;
+
+  logic model_reset_n;
+  assign model_reset_n = test & en_lv;
+
+  int model_edges;
+  logic model_good, model_pass, model_done;
+  logic [2:0] seen_now, seen_1, seen_2;
+
+  function automatic logic sample_wanted(input int check, input logic [2:0] seen);
+    // seen is {load_flag, ok_hi, ok_lo}; check counts from 1 at the first cycle of the disarmed check
+    if (check <= IDLE_CYCLES) return seen[1:0] == 2'b00;
+    if (check <= IDLE_CYCLES + WINDOW_CYCLES) return seen == 3'b011;
+    if (check <= IDLE_CYCLES + 2 * WINDOW_CYCLES) return seen == 3'b111;
+    return seen == 3'b011;
+  endfunction
+
+  function automatic logic sampled(input int check);
+    int window_end;
+    if (check < 1 || check > LAST_CHECK) return 1'b0;
+    window_end = check <= IDLE_CYCLES ? IDLE_CYCLES
+               : IDLE_CYCLES + ((check - IDLE_CYCLES + WINDOW_CYCLES - 1) / WINDOW_CYCLES) * WINDOW_CYCLES;
+    return check > window_end - SAMPLE_CYCLES;
+  endfunction
+
+  always @(posedge clk or negedge model_reset_n) begin
+    if (!model_reset_n) begin
+      model_edges = 0;
+      model_good = 1'b1;
+      model_pass = 1'b0;
+      model_done = 1'b0;
+      seen_1 = '0;
+      seen_2 = '0;
+    end else begin
+      seen_now = {load_flag, ok_hi, ok_lo};
+      model_edges++;
+      if (sampled(model_edges - START_EDGES) && !sample_wanted(model_edges - START_EDGES, seen_2))
+        model_good = 1'b0;
+      if (model_edges - START_EDGES == LAST_CHECK + 1) begin
+        model_pass = model_good;
+        model_done = 1'b1;
+      end
+      seen_2 = seen_1;
+      seen_1 = seen_now;
+    end
+  end
+
   // outputs recorded once a cycle, between clock edges
   logic arm_log[OBSERVED_CYCLES];
   logic sink_en_log[OBSERVED_CYCLES];
@@ -159,7 +211,8 @@ module selftest_seq_tb;
   endfunction
 
   // disarmed check, low, high and low again windows, then done, as seen on the pins
-  task automatic check_sequence(input string name, input logic expected_pass);
+  task automatic check_sequence(input string name, input logic intended_pass);
+    logic expected_pass;
     logic [8:0] value;
     logic [8:0] segment_value[SEGMENTS];
     logic [8:0] wanted_value[SEGMENTS];
@@ -168,6 +221,14 @@ module selftest_seq_tb;
     int length;
     int done_rise;
     int wrong;
+
+    // the case is built to give intended_pass; the pins are judged against the model
+    expected_pass = model_pass;
+    if (!model_done)
+      fail(name, "the reference model saw no whole sequence");
+    else if (model_pass !== intended_pass)
+      fail(name, $sformatf("the reference model gives PASS %b, but the case is built to give %b", model_pass,
+                           intended_pass));
 
     wanted_value[0] = {1'b0, 1'b0, 7'd0};
     wanted_value[1] = {1'b1, 1'b1, CODE_LOW};
