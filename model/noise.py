@@ -15,11 +15,11 @@ def integrated(frequency, density, low=100.0, high=100e3):
     return float(np.sqrt(trapezoid(density[band] ** 2, frequency[band])))
 
 
-def output_density(gain_ref, gain_fb, reference, amplifier, divider):
-    """Output density from uncorrelated sources: ref_buffer's output noise on the reference input, and
-    error_amp's input-referred noise and the divider's noise at FB, each through the closed loop."""
-    gain_ref, gain_fb = np.abs(np.asarray(gain_ref)), np.abs(np.asarray(gain_fb))
-    power = (gain_ref * np.asarray(reference)) ** 2 + (gain_fb ** 2) * (np.asarray(amplifier) ** 2 + np.asarray(divider) ** 2)
+def output_density(transfers, reference, amplifier, divider):
+    """Output density from uncorrelated sources, each through its own closed-loop transfer to VOUT: ref_buffer's
+    output noise on the reference input, error_amp's input-referred noise and the divider's noise at FB."""
+    power = sum((np.abs(np.asarray(transfers[name])) * np.asarray(source)) ** 2
+                for name, source in (("reference", reference), ("amplifier", amplifier), ("divider", divider)))
     return np.sqrt(power)
 
 

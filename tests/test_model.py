@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,25 +11,28 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT))
 
-from model import dc, noise, spice  # noqa: E402
+from model import dc, divider, draws, loop, noise, spice  # noqa: E402
 
 BAND = np.logspace(2, 5, 121)
+ZERO = np.zeros_like(BAND)
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice")
 
 
 # noise through a single-pole loop
 def test_single_pole_integral():
     white, gain, pole = 100e-9, 2.0, 20e3
     closed = gain / (1 + 1j * BAND / pole)
-    density = noise.output_density(np.zeros_like(BAND), closed, np.zeros_like(BAND), np.full_like(BAND, white), np.zeros_like(BAND))
+    transfers = {"reference": ZERO, "amplifier": closed, "divider": ZERO}
+    density = noise.output_density(transfers, ZERO, np.full_like(BAND, white), ZERO)
     expected = white * gain * np.sqrt(pole * (np.arctan(1e5 / pole) - np.arctan(1e2 / pole)))
     assert noise.integrated(BAND, density) == pytest.approx(expected, rel=2e-3)
 
 
 def test_sources_add_in_power():
     unit = np.ones_like(BAND)
-    density = noise.output_density(2 * unit, 2 * unit, 1e-7 * unit, 1e-7 * unit, 0 * unit)
+    density = noise.output_density({"reference": 2 * unit, "amplifier": 2 * unit, "divider": 0 * unit}, 1e-7 * unit, 1e-7 * unit, 0 * unit)
     assert density == pytest.approx(np.sqrt(2) * 2e-7 * unit)
-    density = noise.output_density(0 * unit, 2 * unit, 0 * unit, 3e-7 * unit, 4e-7 * unit)
+    density = noise.output_density({"reference": 0 * unit, "amplifier": 2 * unit, "divider": unit}, 0 * unit, 3e-7 * unit, 8e-7 * unit)
     assert density == pytest.approx(2 * 5e-7 * unit)
 
 
@@ -227,3 +231,213 @@ def test_garbled_or_missing_node_voltages_fail(tmp_path):
         spice.node_voltages(tmp_path / "word.txt", "xcore")
     with pytest.raises(spice.SimulationError, match="does not exist"):
         spice.node_voltages(tmp_path / "model_core_op.txt", "xcore")
+
+
+# the model's own loop
+def known_loop(**changes):
+    """A single-pole error_amp around a pass device with only its gm and gds, into out_cap and a plain divider."""
+    parameters = dict(gm_ea=12e-6, ro_ea=500e6, pole2_ea=1e15, c_ea=10e-12, c_miller=0.0, gm_pass=50e-3, gds_pass=300e-6,
+                      c_gg=0.0, c_gd=0.0, c_dg=0.0, c_dd=0.0, c_out=100e-12, r_upper=1.5e6, r_lower=1.5e6, c_forward=0.0,
+                      c_body=0.0, c_tap=0.0, c_fb=0.0)
+    return loop.Loop(**(parameters | changes))
+
+
+def test_known_loop_by_hand():
+    s = 2j * np.pi * BAND
+    gate = 500e6 / (1 + s * 500e6 * 10e-12)
+    output = 1 / (300e-6 + s * 100e-12 + 1 / 3e6)
+    forward, beta = 12e-6 * gate * 50e-3 * output, 0.5
+    transfers = known_loop().transfers(BAND)
+    assert transfers["reference"] == pytest.approx(forward / (1 + forward * beta), rel=1e-9)
+    assert transfers["amplifier"] == pytest.approx(-forward / (1 + forward * beta), rel=1e-9)
+    # the divider's noise also moves the current through the upper half
+    assert transfers["divider"] == pytest.approx((-forward + output / 1.5e6) / (1 + forward * beta), rel=1e-9)
+    assert known_loop().loop_gain(BAND) == pytest.approx(forward * beta, rel=1e-9)
+    assert abs(transfers["amplifier"][0]) == pytest.approx(2, rel=1e-3)
+
+
+def test_miller_capacitor_sets_the_crossover():
+    # Cc between gate and VOUT crosses near gm beta / (2 pi Cc); to ground it would cross decades higher
+    crossover = 12e-6 * 0.5 / (2 * np.pi * 6e-12)
+    model = known_loop(c_miller=6e-12, c_ea=0.5e-12)
+    assert abs(model.loop_gain([crossover])[0]) == pytest.approx(1, rel=0.15)
+    assert abs(known_loop(c_ea=6.5e-12).loop_gain([crossover])[0]) > 30
+
+
+def test_feed_forward_raises_the_gain_from_fb():
+    # a zero at 1 / (2 pi R_upper C_forward) lowers the noise gain from FB towards 1 + C_forward / C_forward
+    plain, forward = known_loop(), known_loop(c_forward=0.5e-12)
+    zero = 1 / (2 * np.pi * 1.5e6 * 0.5e-12)
+    assert abs(plain.transfers([zero / 10])["amplifier"][0]) == pytest.approx(2, rel=0.02)
+    assert abs(forward.transfers([zero / 10])["amplifier"][0]) == pytest.approx(2 / abs(1 + 0.1j) * abs(1 + 0.05j), rel=0.02)
+
+
+def test_rc_line_limits():
+    s = 2j * np.pi * np.array([1e3])
+    self_short, transfer_short = loop.rc_line(s, 1e6, 1e-18)
+    assert self_short == pytest.approx(1e-6, rel=1e-6) and transfer_short == pytest.approx(-1e-6, rel=1e-6)
+    # a line's self admittance at dc is 1/R plus s C/3
+    self_admittance, _ = loop.rc_line(s, 1e6, 1e-12)
+    assert self_admittance.imag == pytest.approx(2 * np.pi * 1e3 * 1e-12 / 3, rel=1e-3)
+
+
+def test_two_pole_fit():
+    frequency = np.logspace(0, 6, 61)
+    gain, pole1, pole2, misfit = loop.fit_two_pole(frequency, loop.two_pole(frequency, 5000, 2 * np.pi * 30, 2 * np.pi * 4e5))
+    assert (gain, pole1 / (2 * np.pi), pole2 / (2 * np.pi)) == pytest.approx((5000, 30, 4e5), rel=1e-4)
+    assert misfit < 1e-6
+    with pytest.raises(loop.FitError):
+        loop.fit_two_pole(frequency, -loop.two_pole(frequency, 5000, 2 * np.pi * 30, 2 * np.pi * 4e5))
+    with pytest.raises(loop.FitError):
+        loop.fit_two_pole(frequency[:20], loop.two_pole(frequency[:20], 5000, 2 * np.pi * 30, 2 * np.pi * 4e5))
+
+
+def test_miller_and_input_capacitance():
+    frequency = np.logspace(1, 3, 21)
+    s = 2j * np.pi * frequency
+    gate_admittance = 2e-9 + s * 10e-12
+    fb_gain, vout_gain = 12e-6 / gate_admittance, s * 6.4e-12 / gate_admittance
+    assert loop.miller_capacitance(frequency, fb_gain, vout_gain, 12e-6, 0.4e-12) == pytest.approx(6e-12)
+    current = s * (90e-15 + 0.1e-15 * (1 - fb_gain))
+    assert loop.input_capacitance(frequency, current, fb_gain) == pytest.approx(90e-15, rel=1e-6)
+    with pytest.raises(loop.FitError):
+        loop.capacitance(frequency, -s * 1e-12)
+
+
+CASE = CASES / "model_loop_tt.txt"
+
+
+def case_error(factor=1.0):
+    model, spectra = loop.read_case(CASE)
+    model = replace(model, gm_ea=model.gm_ea * factor)
+    density = noise.output_density(model.transfers(spectra["frequency"]), spectra["reference"], spectra["amplifier"], spectra["divider"])
+    frequency = spectra["frequency"]
+    return noise.error_percent(noise.integrated(frequency, density), noise.integrated(frequency, spectra["transistors"]))
+
+
+def test_case_loop_agrees_with_its_transistors():
+    assert abs(case_error()) < 5
+
+
+# the loop crosses near 160 kHz, so a loop gain five times low takes the top of the band out of the loop; one
+# too high only flattens the gain from FB towards 1/beta and moves the noise by under 5%
+@pytest.mark.parametrize("factor", [0.1, 0.2])
+def test_wrong_loop_gain_fails_the_agreement(factor):
+    assert case_error(factor) < -25
+
+
+def test_garbled_case_fails(tmp_path):
+    lines = CASE.read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(line for line in lines if not line.startswith("# c_miller")) + "\n")
+    with pytest.raises(loop.FitError, match="c_miller"):
+        loop.read_case(tmp_path / "short.txt")
+    (tmp_path / "cut.txt").write_text("\n".join(lines[:-3] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    with pytest.raises(loop.FitError):
+        loop.read_case(tmp_path / "cut.txt")
+
+
+# divider matching
+def test_divider_network_ratio():
+    resistors, pins = divider.units((ROOT / "cells/divider.spice").read_text())
+    assert len(resistors) == 93
+    assert divider.tap_ratio(resistors, pins, [squares for _, _, squares, _ in resistors]) == pytest.approx(0.5, abs=1e-12)
+
+
+TWO_UNITS = ".subckt divider VOUT VSS UV FB OV\nXR1 VSS FB VSS rhigh w=1u l=26u b=0 m=1\nXR2 FB VOUT VSS rhigh w=1u l=26u b=0 m=1\n.ends\n"
+
+
+def test_pair_matching_known_answer():
+    # the ratio of two units moves by half their difference, 48 nm / sqrt(26 um2) / 2
+    resistors, pins = divider.units(TWO_UNITS)
+    assert divider.ratio_sigma(resistors, pins) == pytest.approx(0.048 / np.sqrt(26) / 2, rel=1e-4)
+    # the project's divider: 42 units below FB and the same resistance above, partly in parallel
+    resistors, pins = divider.units((ROOT / "cells/divider.spice").read_text())
+    assert divider.ratio_sigma(resistors, pins) == pytest.approx(0.5 * 0.048 / np.sqrt(2 * 26) * np.sqrt(2 / 42), rel=0.05)
+
+
+def test_garbled_divider_fails():
+    with pytest.raises(dc.ModelError, match="no subcircuit"):
+        divider.units(TWO_UNITS.replace("divider", "string"))
+    with pytest.raises(dc.ModelError, match="multiplier"):
+        divider.units(TWO_UNITS.replace("m=1\nXR2", "m=2\nXR2"))
+    with pytest.raises(dc.ModelError, match="not a number"):
+        divider.units(TWO_UNITS.replace("l=26u", "l=long"))
+
+
+# mismatch draws
+def test_decks_keep_the_common_order():
+    simulated = set()
+    for deck in sorted((ROOT / "benches/model").glob("*.sp")):
+        simulated |= set(draws.check_order(deck))
+    assert simulated == set(draws.BLOCKS)
+
+
+def test_broken_order_fails(tmp_path):
+    text = (ROOT / "benches/model/ref.sp").read_text()
+    for broken in (text.replace("xbias bias_draws\n", "").replace("xcap out_cap_draws\n", "xcap out_cap_draws\nxbias bias_draws\n"),
+                   text.replace("xbias bias_draws\n", "xm0 a b c d sg13_hv_pmos w=1u l=1u\nxbias bias_draws\n"),
+                   text.replace("xcap out_cap_draws\n", "")):
+        (tmp_path / "ref.sp").write_text(broken)
+        with pytest.raises(draws.DrawError):
+            draws.check_order(tmp_path / "ref.sp")
+
+
+def test_stand_in_counts():
+    cells = draws.subcircuits("".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pass_device", "out_cap", "divider")))
+    assert draws.count(cells, "pass_device") == 24
+    assert draws.count(cells, "out_cap") == 16 * 2
+    assert draws.count(cells, "divider") == 93 * 3 + 2
+    assert draws.stand_in("out_cap", 32).count("agauss") == 32
+    with pytest.raises(draws.DrawError):
+        draws.count(draws.subcircuits(".subckt thing A\nX1 A 0 nokit_device\n.ends\n"), "thing")
+
+
+def kit_draws(folder, name, blocks, probes, seed=7):
+    """Drawn threshold shifts of some devices, from a deck of the kit's mismatch sections holding the blocks in order."""
+    models = KIT / "models"
+    cells = "".join((ROOT / f"cells/{cell}.spice").read_text() for cell in
+                    ("bias", "ref_buffer", "ldo_core", "error_amp", "deriv_amp", "pass_device", "divider", "out_cap"))
+    (folder / "cells.spice").write_text(cells)
+    draws.write_stand_ins(folder / "draws.inc", cells)
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in sorted((KIT / "osdi").glob("*.osdi"))))
+    sections = [("MOSlv", "mos_tt_mismatch"), ("MOShv", "mos_tt_mismatch"), ("RES", "res_typ_mismatch"), ("CAP", "cap_typ_mismatch")]
+    lines = [f"{name} draws", *(f".lib {models}/corner{file}.lib {section}" for file, section in sections), f".option seed={seed}",
+             ".include cells.spice", ".include draws.inc", *blocks, ".control", f"print {' '.join(probes)}", "quit", ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith("@"))
+    assert len(found) == len(probes), done.stdout + done.stderr
+    return [float(found[probe]) for probe in probes]
+
+
+def delvto(device, kind="pmos"):
+    return f"@n.{device}.nsg13_hv_{kind}[delvto]"
+
+
+GROUNDED = {"bias": "xbias" + " 0" * 12 + " bias", "ref_buffer": "xref" + " 0" * 7 + " ref_buffer",
+            "ldo_core": "xcore" + " 0" * 11 + " ldo_core", "pass_device": "xpass 0 0 0 pass_device",
+            "divider": "xdiv 0 0 0 0 0 divider", "out_cap": "xcap 0 0 out_cap"}
+STAND_INS = {block: f"{card.split()[0]} {block}_draws" for block, card in GROUNDED.items()}
+REF_PAIR, EA_PAIR = [delvto("xref.xminn"), delvto("xref.xminp")], [delvto("xcore.xea.xm1"), delvto("xcore.xea.xm2")]
+
+
+def test_blocks_draw_their_own_offsets(tmp_path):
+    def deck(name, real, probes):
+        return kit_draws(tmp_path, name, [GROUNDED[block] if block in real else STAND_INS[block] for block in draws.BLOCKS], probes)
+
+    # one sample: ref_buffer in its deck, error_amp in the core's, and both beside the pass device in one deck
+    ref = deck("ref", {"ref_buffer"}, REF_PAIR)
+    core = deck("core", {"ldo_core"}, EA_PAIR)
+    both = deck("both", {"ref_buffer", "ldo_core", "pass_device"}, REF_PAIR + EA_PAIR + [delvto("xpass.xm1")])
+    alone = deck("pass", {"pass_device"}, [delvto("xpass.xm1")])
+    assert both == ref + core + alone
+    assert ref[1] - ref[0] != pytest.approx(core[1] - core[0], abs=1e-4)
+
+    # each block first in a deck of its own draws the same numbers, which the common order avoids
+    first_ref = kit_draws(tmp_path, "first_ref", [GROUNDED["ref_buffer"]], [delvto("xref.xmbias")])[0]
+    first_core = kit_draws(tmp_path, "first_core", [GROUNDED["ldo_core"]], [delvto("xcore.xea.xmb")])[0]
+    # XMBIAS is 4u/4u, XMB 2u/4u, so equal draws scale with the inverse root of the area
+    assert first_ref * 4 == pytest.approx(first_core * np.sqrt(8), rel=1e-6)
+    common = deck("common", {"ref_buffer", "ldo_core"}, [delvto("xref.xmbias"), delvto("xcore.xea.xmb")])
+    assert common[0] * 4 != pytest.approx(common[1] * np.sqrt(8), rel=1e-2)

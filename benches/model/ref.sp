@@ -1,6 +1,7 @@
 reckon-rail model: ref_buffer output at one input voltage and its output noise
 .include model_env.inc
-.param vin_level={vdd}
+.include model_draws.inc
+.param vin_level={vdd} ib_ref=100n
 .include model_params.inc
 
 vin vin 0 {vin_level}
@@ -9,11 +10,18 @@ vin vin 0 {vin_level}
 vrefsrc vref_src 0 dc 0.6 ac 0
 rref vref_src vref 10k
 
-* bias leg as in the offset bench
-iref ib_ref 0 100n
-
-* ref_buffer in unity gain, loaded by error_amp's reference input and the wire estimate of the top
+* model blocks in their common order, the unused ones as stand-ins that draw their numbers
+xbias bias_draws
 xref vin 0 vref vref_buf vref_buf ib_ref vin ref_buffer
+xcore ldo_core_draws
+xpass pass_device_draws
+xdiv divider_draws
+xcap out_cap_draws
+
+* bias leg from the bias block's run
+iref ib_ref 0 {ib_ref}
+
+* wire estimate of the top
 cwire vref_buf 0 30f
 
 .control
