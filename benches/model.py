@@ -65,9 +65,10 @@ def pass_admittances(folder, vin, gate):
     frequency, (gate_driven_gate, gate_driven_drain) = complex_table(folder / "model_pass_gate.txt", 2)
     _, (drain_driven_gate, drain_driven_drain) = complex_table(folder / "model_pass_drain.txt", 2)
     # the drain runs report the current out of the drain, so the device's own drain current is its negative
+    c_gd = loop.capacitance(frequency, -drain_driven_gate)
     return {"gm": float(-np.median(gate_driven_drain.real)), "gds": float(np.median(drain_driven_drain.real)),
-            "c_gg": loop.capacitance(frequency, gate_driven_gate), "c_gd": loop.capacitance(frequency, -drain_driven_gate),
-            "c_dg": loop.capacitance(frequency, -gate_driven_drain, signed=True),
+            "c_gg": loop.capacitance(frequency, gate_driven_gate), "c_gd": c_gd,
+            "c_dg": loop.capacitance(frequency, -gate_driven_drain, signed=True, scale=c_gd),
             "c_dd": loop.capacitance(frequency, drain_driven_drain), "current": spice.value(log, "pass_op_a")}
 
 

@@ -120,11 +120,15 @@ def fit_two_pole(frequency, response):
     return float(gain), float(pole1), float(pole2), float(worst)
 
 
-def capacitance(frequency, current, signed=False):
-    """Capacitance of a current that a unit voltage drives, from its imaginary part over the grid."""
+def capacitance(frequency, current, signed=False, scale=0.0):
+    """Capacitance of a current that a unit voltage drives, from its imaginary part over the grid.
+
+    Its spread over the grid must stay within 5% of itself, or of scale where that is larger: a coupling
+    of either sign that is a small part of its node's capacitance (the pass device's Cdg, a few fF beside
+    Cgd) is held to that node's scale, not to its own."""
     values = np.imag(np.asarray(current, complex)) / (2 * np.pi * np.asarray(frequency, float))
     middle = np.median(values)
-    if not np.isfinite(middle) or (middle <= 0 and not signed) or np.ptp(values) > 0.05 * abs(middle):
+    if not np.isfinite(middle) or (middle <= 0 and not signed) or np.ptp(values) > 0.05 * max(abs(middle), scale):
         raise FitError(f"the capacitance is not constant over the grid ({np.min(values):.3g} to {np.max(values):.3g} F)")
     return float(middle)
 

@@ -304,6 +304,20 @@ def test_miller_and_input_capacitance():
         loop.capacitance(frequency, -s * 1e-12)
 
 
+def test_small_coupling_held_to_its_node_scale():
+    frequency = np.logspace(3, 6, 31)
+    s = 2j * np.pi * frequency
+    # -1.24 fF wandering by 0.1 fF: 8% of itself, under 0.3% of a 370 fF Cgd
+    wandering = s * (-1.24e-15 + 0.1e-15 * np.linspace(0, 1, len(frequency)) ** 2)
+    assert loop.capacitance(frequency, wandering, signed=True, scale=0.37e-12) == pytest.approx(-1.2e-15, rel=0.05)
+    with pytest.raises(loop.FitError):
+        loop.capacitance(frequency, wandering, signed=True)
+    # wandering by 30 fF is past 5% of the same scale
+    with pytest.raises(loop.FitError):
+        loop.capacitance(frequency, s * (5e-15 + 30e-15 * np.linspace(0, 1, len(frequency))), signed=True,
+                         scale=0.37e-12)
+
+
 CASE = CASES / "model_loop_tt.txt"
 
 
