@@ -46,8 +46,8 @@ XM1 enable_b SINK_EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 XM2 enable_b SINK_EN VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3 enable enable_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 enable enable_b VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 level_off_b enable_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 level_on_b enable VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 level_off_b enable_b VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XM6 level_on_b enable VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XM7 level_off_b level_on_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 level_on_b level_off_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM9 bias_p level_off_b VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,7 +55,7 @@ XM10 reference_p level_off_b VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0
 
 * bias leg
 XM11 bias_p bias_p VIN VIN sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM12 bias_p enable IB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12 bias_p enable IB VSS sg13_hv_nmos w=1.35u l=0.6u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
 * v-to-i amplifier
 XM13 tail bias_p VIN VIN sg13_hv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u

@@ -54,4 +54,17 @@ XMFLBP FLAG arm_b stack VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=
 * power-down clamps, as in window_comp
 XMPDSHIFT shift EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDSENSE sense EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire estimate
+CWARMB arm_b VSS 10f
+CWARMON arm_on VSS 5f
+CWSHIFT shift VSS 3f
+CWSHIFTN shift_n VSS 10f
+CWREPLICA replica VSS 5f
+CWSENSE sense VSS 5f
+CWREFTAP reference_tap VSS 5f
+CWHYS hysteresis VSS 2f
+CWSENSEB sense_b VSS 5f
+CWSTACK stack VSS 2f
+CWFLAG FLAG VSS 10f
 .ends

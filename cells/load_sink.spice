@@ -9,8 +9,9 @@ XM4 enable enable_b VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps
 
 * level shifter to vin, low while disabled
 * inputs overpower the weak l 2u latch with 1.08 V of drive at slow cold
-XM5 level_off_b enable_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 level_on_b enable VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* l 0.6u because the off input's drain sits at vin, w scaled with l to keep the drive
+XM5 level_off_b enable_b VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XM6 level_on_b enable VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XM7 level_off_b level_on_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 level_on_b level_off_b VIN VIN sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * keepers make the pair a latch of two inverters, so neither node floats while its input nmos is
@@ -29,7 +30,8 @@ XM10 reference_p level_off_b VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0
 * gm/id 16 at tt for 100 nA, l 1u keeps the line light for the 100 nA leg
 XM11 bias_p bias_p VIN VIN sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * switch, leaves the bias mirror 0.43 V of drain at slow cold
-XM12 bias_p enable IB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* l 0.6u because its drain is clamped to vin while disabled, w scaled with l
+XM12 bias_p enable IB VSS sg13_hv_nmos w=1.35u l=0.6u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 
 * v-to-i amplifier
 * tail 400 nA, four units of the bias diode, vdsat 100 mV and 240 mV of drain at slow cold

@@ -14,6 +14,7 @@ from ratings import CASES, judge, merge, read_case, read_devices, stresses  # no
 from ratings_probes import NetlistError, devices as probe_devices, read_netlists  # noqa: E402
 
 TWO_LEVEL = ROOT / "tests/cases/ratings_two_level.sp"
+OWN_WELL = ROOT / "tests/cases/ratings_own_well.sp"
 TIME = np.linspace(0, 10e-6, 1001)
 
 
@@ -53,6 +54,15 @@ def test_generator_writes_saves_and_table(tmp_path):
     table = read_devices(tmp_path / "ratings_devices.csv")
     assert len(table) == 7
     assert table[1]["l_um"] == pytest.approx(0.45)
+
+
+def test_generator_saves_a_bulk_node_that_no_other_terminal_uses(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches/ratings_probes.py"), "--out", str(tmp_path), str(OWN_WELL)], check=True)
+    saves = (tmp_path / "ratings_probes.inc").read_text().split("\n")
+    assert sorted(line for line in saves[1:] if line) == sorted(
+        f".save v({node})" for node in ("supply", "in", "out", "xdut.well"))
+    table = read_devices(tmp_path / "ratings_devices.csv")
+    assert [(row["device"], row["b"]) for row in table] == [("xdut.xmp", "xdut.well"), ("xdut.xmn", "0")]
 
 
 def test_the_first_definition_of_a_subcircuit_wins(tmp_path):
@@ -107,6 +117,73 @@ def test_short_hv_gate_at_3v3_fails_where_the_rated_length_passes(kind, short, l
     assert result["devices_over_rating"] == 1
     assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
     assert result["margins"][0].limit == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("kind, short, long, terminals", [
+    ("sg13_hv_pmos", 0.4, 0.5, dict(d="low", g="vin", s="vin", b="vin")),
+    ("sg13_hv_nmos", 0.45, 0.6, dict(d="vin", g="low", s="low", b="low")),
+])
+def test_short_hv_gate_over_only_on_the_drain_side_fails(kind, short, long, terminals):
+    # an off switch with 3.3 V across it: vgs and vgb are zero
+    nodes = held(vin=3.3, low=0.0)
+    rated = outcome([device("m1", kind, long, **terminals)], nodes)
+    assert rated["devices_over_rating"] == 0
+    result = outcome([device("m1", kind, short, **terminals)], nodes)
+    assert result["devices_over_rating"] == 1
+    assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
+    worst = result["margins"][0]
+    assert (worst.rule, worst.pair) == ("short_gate", "gd")
+    assert worst.volts == pytest.approx(3.3)
+    assert worst.margin == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("kind, short, long", [("sg13_hv_pmos", 0.4, 0.5), ("sg13_hv_nmos", 0.45, 0.6)])
+def test_short_hv_gate_over_only_on_the_bulk_side_fails(kind, short, long):
+    # gate, drain and source together at 0.2 V over a well at 3.3 V
+    nodes = held(well=3.3, mid=0.2)
+    rated = outcome([device("m1", kind, long, d="mid", g="mid", s="mid", b="well")], nodes)
+    assert rated["devices_over_rating"] == 0
+    result = outcome([device("m1", kind, short, d="mid", g="mid", s="mid", b="well")], nodes)
+    assert result["devices_over_rating"] == 1
+    assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
+    worst = result["margins"][0]
+    assert (worst.rule, worst.pair) == ("short_gate", "gb")
+    assert worst.volts == pytest.approx(3.1)
+    assert worst.margin == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("drain, well, pair, volts", [(3.25, 3.1, "gd", 3.25), (3.1, 3.25, "gb", 3.25)])
+def test_short_gate_worst_side_is_the_larger_in_either_order(drain, well, pair, volts):
+    devices = [device("m1", "sg13_hv_nmos", 0.45, d="drain", g="0", s="0", b="well")]
+    result = outcome(devices, held(drain=drain, well=well))
+    assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
+    worst = result["margins"][0]
+    assert (worst.rule, worst.pair, worst.limit) == ("short_gate", pair, 3.0)
+    assert worst.volts == pytest.approx(volts)
+    assert worst.margin == pytest.approx(3.0 - volts)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_short_gate_worst_device_in_either_order(order):
+    devices = [device("on_drain", "sg13_hv_pmos", 0.4, d="high", g="0", s="0", b="0"),
+               device("on_bulk", "sg13_hv_nmos", 0.45, d="0", g="0", s="0", b="higher")][::order]
+    result = outcome(devices, held(high=3.1, higher=3.2))
+    assert result["devices_over_rating"] == 2
+    assert result["counts"]["short_gate"] == 2
+    assert [(item.device, item.pair) for item in result["margins"][:2]] == [("on_bulk", "gb"), ("on_drain", "gd")]
+    assert result["margins"][0].margin == pytest.approx(-0.2)
+
+
+def test_short_gate_worst_case_of_the_drain_side_is_kept_in_either_order():
+    devices = [device("m1", "sg13_hv_nmos", 0.45, d="drain", g="0", s="0", b="0")]
+    for order in (1, -1):
+        runs = [stresses(devices, "startup", TIME, held(drain=3.05)), stresses(devices, "no_load", TIME, held(drain=3.3))][::order]
+        worst = {}
+        for run in runs:
+            merge(worst, run)
+        item = judge(devices, worst)["margins"][0]
+        assert (item.pair, item.case) == ("gd", "no_load")
+        assert item.volts == pytest.approx(3.3)
 
 
 def test_short_hv_gate_under_its_limit_passes():
@@ -231,6 +308,19 @@ def test_missing_column_fails(tmp_path):
     devices = [device("xdut.m1", "sg13_hv_nmos", 1.0, d="xdut.d", g="xdut.g", s="0", b="0")]
     with pytest.raises(MeasureError, match="lacks xdut.g"):
         read_case(tmp_path / "case.txt", "startup", devices, 10e-6)
+
+
+def test_missing_bulk_column_fails(tmp_path):
+    write_case(tmp_path / "case.txt", {"xdut.d": np.full_like(TIME, 1.0), "xdut.g": np.full_like(TIME, 3.0)})
+    devices = [device("xdut.m1", "sg13_hv_pmos", 0.4, d="xdut.d", g="xdut.g", s="xdut.d", b="xdut.well")]
+    with pytest.raises(MeasureError, match="lacks xdut.well"):
+        read_case(tmp_path / "case.txt", "startup", devices, 10e-6)
+
+
+def test_device_table_without_a_bulk_node_fails(tmp_path):
+    write_table(tmp_path / "devices.csv", [["xdut.m1", "sg13_hv_nmos", "0.45", "xdut.d", "xdut.g", "0", ""]])
+    with pytest.raises(MeasureError, match="not a full row"):
+        read_devices(tmp_path / "devices.csv")
 
 
 @pytest.mark.parametrize("word", ["3.0v", "nan"])

@@ -21,12 +21,17 @@ CASES = {"startup": 60e-6, "enable_low": 30e-6, "no_load": 60e-6, "load_step": 4
 # Parameters), and in the kit's ngspice MOS model libraries. The specification gives VGS of 3.3 V
 # as the maximum for HV-NMOS with L >= 0.6 um (2.4) and HV-PMOS with L >= 0.5 um (2.5), so no
 # tolerance is added to 3.3 V, and VGS of 1.65 V at 125 C for the thin-oxide NMOS and PMOS (2.1,
-# 2.2). It gives no figure for shorter hv gates, so the hv model cards' safe-operating-area
-# VGS_MAX of 3.0 V, the lowest gate figure that the kit gives for these devices, is used there.
-# The drain-source limits are the model libraries' maximum drain-source voltage, 3.3 V (hv) and
-# 1.5 V (lv). The gate limit is applied to the drain and bulk sides of the oxide as well. The
-# specification's text was read from its compressed page streams, as no PDF reader is installed;
-# its figures and table layout were not seen.
+# 2.2). It gives no figure for shorter hv gates. The hv model cards carry one safe-operating-area
+# set over their whole length range (VGS_MAX = VGD_MAX = VGB_MAX = 3.0 V, off by default with
+# SWSOA = 0), and its 3.0 V is used for those gates on the source, drain and bulk sides alike.
+# The drain-source limits are the maximum drain-source voltage in the model libraries' headers,
+# 3.3 V (hv) and 1.5 V (lv); the same set's VDS_MAX of 3.0 V is not applied, because an off hv
+# device on VIN holds 3.3 V by design.
+#
+# no junction rule is applied. The specification gives no limit on VDB or VSB in 2.4 and 2.5,
+# only the well junction breakdown (BVNPWhv, BVPNWhv, 12 V typical) as a process-control figure,
+# and the hv cards' VDB_MAX = VSB_MAX = 1.6 V repeat the thin-oxide cards' junction figures,
+# which every off hv NMOS with its drain on VIN (VDB 3.3 V) would exceed.
 HV_GATE = 3.3
 HV_SHORT_GATE = 3.0
 HV_DRAIN = 3.3
@@ -71,7 +76,7 @@ def rules(device):
         return [("gate_oxide", pair, LV_GATE) for pair in ("gs", "gd", "gb")] + [("drain_source", "ds", LV_DRAIN)]
     found = [("gate_oxide", pair, HV_GATE) for pair in ("gs", "gd", "gb")] + [("drain_source", "ds", HV_DRAIN)]
     if device["l_um"] < HV_MIN_LENGTH_UM[device["type"]] - 1e-9:
-        found.append(("short_gate", "gs", HV_SHORT_GATE))
+        found += [("short_gate", pair, HV_SHORT_GATE) for pair in ("gs", "gd", "gb")]
     return found
 
 
