@@ -23,6 +23,11 @@ save v(vout) v(xdut.gate)
 option abstol=1e-11
 tran 20n $&t_stop uic
 
+* the whole output, for its drift over the last 50 us
+set wr_singlescale
+set wr_vecnames
+wrdata vout.txt v(vout)
+
 * the last 20 us in two halves, which must agree within 0.5 mV
 let t_mid = t_stop - 10u
 let t_early = t_stop - 20u

@@ -167,8 +167,10 @@ Integration
   resets the self-test and leaves the load unsupplied.
 - No external capacitor is needed on VOUT. Additional capacitance on VOUT lowers the output pole and has
   not been simulated.
-- Regulation is specified from 100 uA. Below it the output rings near 42 kHz with a few millivolts
-  at tt, and it stays below 1.27 V with no load at every corner.
+- Regulation is specified from 100 uA; keep at least that load while EN is high. With no load the output
+  oscillates near 34 kHz, about 20 mV either side of a steady mean at tt after 300 us and decaying only
+  slowly (schematic of the blocks around the extracted ldo_core), and it stays below 1.27 V at every
+  corner.
 - Drive TEST and CLK at VOUT levels, and keep TEST low in normal operation.
 
 The layout of ldo_core is described in the layout page.

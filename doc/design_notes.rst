@@ -195,7 +195,13 @@ No-load ringing
    Fix: none in the circuit. The bench runs 300 us at no load and reports the highest output after
    60 us as the unloaded output (row vout_no_load): 1.2095 V at tt, 1.2226 V at slow and 1.2214 V at
    fast (extracted ldo_core, CI run of 2026-12-24 in the README). In a run at tt the averages of the
-   last two 10 us windows were still 3.7 mV apart.
+   last two 10 us windows were still 3.7 mV apart. With the present core the oscillation at tt is about
+   34 kHz and 22.6 mV either side from 100 to 150 us, 19.7 mV from 250 to 300 us, around a mean that
+   drifts by -0.0015 mV over the last 50 us (signoff sim reg at tt and no load, extracted ldo_core). That
+   drift is now printed and bounded (row vout_no_load_settled), so that a mean still creeping towards
+   1.27 V at the end of the run shows. Because the two halves of a 10 us window cut the oscillation at
+   different phases, the drift is taken from means over whole periods of the oscillation, the period
+   being the window length whose running mean is most nearly a straight line (benches/post/reg.py).
 
 Reference buffer
 ----------------
@@ -410,12 +416,60 @@ Idle output of the rising half in mismatch samples
 
 Model reference and bias legs
    The noise the model is held to comes from a .noise run of the closed loop of ref_buffer, ldo_core
-   (extracted), pass_device, divider and out_cap at 10 mA with ideal 100 nA bias legs, not from the
-   whole reckon_rail: the whole circuit's operating point took 6 min 47 s by a 500 us ramped transient and
-   settled at 1.383 V, not regulating, and a plain operating point failed after 4 min 40 s. The figure
-   therefore leaves out the bias block's noise. The block runs of the DC-error model use ideal 100 nA
-   legs too, so error_amp's transconductance reads 13.8 uS at slow where the whole circuit's half bias
-   gives about 7 uS, and deriv_amp's idle current comes from its schematic, not from the extracted core.
+   (extracted), pass_device, divider and out_cap at 10 mA, not from the whole reckon_rail: the whole
+   circuit's operating point took 6 min 47 s by a 500 us ramped transient and settled at 1.383 V, not
+   regulating, and a plain operating point failed after 4 min 40 s. The figure therefore leaves out the
+   bias block's noise. Until this revision the model's decks fed ideal 100 nA bias legs, so its block
+   figures described a bias point that the circuit does not have at slow and fast. The legs now come from
+   a transient of the bias block from EN at the corner (benches/model/bias.sp), read from 100 to 120 us
+   after EN_LV has risen, because they sit 0.3 to 0.7% high while the enable delay runs and move about 11%
+   when EN_LV rises. They read 100.1 nA at tt, 71.0 nA at slow and 146.4 nA at fast (model, signoff sim
+   model at each corner, without mismatch). The legs drive copies of their clients' bias diodes, because
+   the clients themselves made the deck take 11 to 15 s.
+
+Closed-loop gains taken from the loop the model was judged against
+   Symptom: noise_agreement read -0.21% to +0.08% and could not fail, because the model's closed-loop
+   gains from the reference and FB came from an .ac of the same transistor loop whose .noise is the
+   reference. Fix: the model solves the nodal equations of the gate, VOUT and FB itself (model/loop.py),
+   with parameters from block runs at the corner: error_amp's transconductance, output resistance and
+   second pole (a two-pole fit of the core's FB-to-gate response with the pass device as its load, up to
+   where the gain falls to a tenth), the Miller capacitor from the ratio of the gate's responses to FB and
+   to VOUT, the pass device's gate-drain two-port, out_cap, and the divider as two RC lines with its
+   feed-forward capacitor. The transistor loop gives only its .noise and its operating point. The
+   agreement is +0.71% at tt, +1.28% at slow and -0.23% at fast (model, 141.7, 128.6 and 155.1 uV against
+   140.7, 126.9 and 155.5 uV). A loop gain wrong by 0.1x or 0.2x moves the integrated noise past -25% and
+   fails the row (tests/test_model.py); a factor of 2 moves it only by -10% or +4%, because in band the
+   gain from FB is close to the inverse of the divider ratio.
+
+Fits that missed on the first try
+   A single lumped capacitor fitted to the divider's transfer gave 66 fF for the 0.5 pF feed-forward
+   capacitor, because the rhigh string behaves as a distributed line with 0.43 pF of body capacitance;
+   two RC lines fit within 1.4%. Two poles fitted to error_amp from 1 Hz to 100 MHz missed by a factor of
+   2.6 in log magnitude, because of its inner poles and doublets; the fit now stops where the gain has
+   fallen to a tenth and fails the run above a misfit of 0.25. error_amp's capacitance at FB read -0.75 pF
+   at 1 Hz: about 0.12 fF of layout coupling from the gate into FB, multiplied by the gate's swing of
+   about 6800 times FB in that run. It is fitted jointly with the coupling and is negligible in the loop.
+   The pass device's capacitances are not reciprocal in saturation (Cgd 0.371 pF, Cdg 0.01 pF), so it is
+   modelled as its gate-drain two-port.
+
+Correlated mismatch draws between the model's decks
+   Symptom: the kit's seeded mismatch stream restarts in every deck, so the n-th device of each deck of
+   one sample drew the same numbers, and ref_buffer's and error_amp's offsets in one sample were
+   correlated. Fix: every model deck holds every model block in one order (bias, ref_buffer, ldo_core,
+   pass_device, divider, out_cap), a block that the deck does not use as a stand-in that draws the same
+   count of numbers and loads nothing (model/draws.py). Stand-ins are used because grounded copies of
+   the real blocks made each DC deck three to ten times slower. Counted on the kit, each MOSFET takes 24
+   draws, each cap_cmim 2 and each rhigh or rppd 3. In a 4-sample run at tt the two offsets were -1.45 and
+   +1.07, +0.98 and -1.77, -0.25 and -2.80, +0.46 and +1.10 mV (model), and the pass device's draw was
+   the same in every deck of each sample.
+
+Resistor mismatch in the kit
+   The kit's mismatch sections do draw rhigh (its r3_cmc model with mismatch switched on): a 1 x 26 um
+   pair gives 1.58% sigma over 80 seeds, against 0.94% from the SG13G2 Process Specification's matching
+   coefficient for rhigh (section 2.9, Rhigh). The model therefore keeps the kit's drawn divider ratio and
+   prints the process specification's figure for the divider beside it (divider_spec_sigma_pct, 0.072%),
+   so the divider term is not counted twice. The plan had taken the kit to model no resistor mismatch;
+   the run above shows that it does.
 
 Benches and tools
 -----------------
@@ -435,7 +489,30 @@ Operating points of the ac benches
    8 minutes a run. Cause: Newton iteration gave up and gmin stepping found a state with the bias
    starved. Fix: the static start-up above, and a transient operating point (optran) of 500 us with
    the sources ramped up in 2 us, as on a board. Each ac bench stops if its operating point does not
-   regulate.
+   regulate. That fix was replaced later (next entry).
+
+AC analyses on ngspice's transient fallback
+   Symptom: loop, loop_cf, psr and gate_transfer reached their operating point only through optran
+   (run.log: 'Transient op started'), so the small-signal figures stood on a state that no direct
+   operating point had confirmed. Cause: the self-biased bias core and the latches have a zero state,
+   and Newton iteration from zero finds it or diverges. Fix: each deck runs its own settling transient
+   (VIN ramped in 2 us, EN at 5 us, 100 us at the 20 ns step and 10 pA current tolerance of reg), writes
+   every node's voltage at 99.9 us as a nodeset, reloads the same circuit with those nodesets and
+   converges directly (dynamic gmin stepping at fast and 100 uA, plain Newton elsewhere). Each prints
+   VOUT and GATE at the operating point beside the means of the last 10 us of the transient, once the
+   transient has settled within 0.1 mV (rows loop_op_settled, loop_cf_op_settled, psr_op_settled,
+   gate_transfer_op_settled). Two failures on the way: from the nodesets alone Newton iteration
+   diverged at nodes that only leakage holds in dc and that the transient leaves far from their dc
+   values (the enable delay's ramp at 3 V at fast, the disarmed comparators' supplies at 0.6 V), so
+   the reloaded circuit carries 0.1 pS from every node to ground (rshunt, 0.12 pA at 1.2 V); the same
+   shunt in the transient made the time step fall to nothing on VREF as the EN_LV latch tripped, at
+   maximum steps from 200 ns down to 20 ns, so it stays out of the transient. The operating point
+   agrees with the settled transient within 0.003 to 0.049 mV at every corner and load, and phase
+   margin (72.75 deg worst, tt, 10 mA), psr_1khz (40.82 dB at slow), deriv_loop_idle (-43.94 dB at
+   fast), fb_gate_gain (72.34 dB at fast) and gate_window (0.522 V at slow) are those of the optran
+   runs (signoff sim of each bench at tt, slow and fast, extracted ldo_core, other blocks schematic).
+   A mismatch sample would draw anew in the reloaded circuit; these benches run at the corners only,
+   and the comparison rows would show such a change.
 
 Enable edge
    Symptom: at one corner or another, transients stopped at the enable edge with "timestep too small",
@@ -525,6 +602,28 @@ Devices over their rating at fast (attempts)
    needs the VSS-referenced input. With the load flag and the rising half's input mirror at 1 um the
    count rose to 109 and the worst to 126.7 mV on IN_DN (CI run of 56dfaac); with the level shifters
    and window_comp mended (see Self-test) it reads 99, worst 127.1 mV (CI run of 9f750da).
+
+Short hv gates with VIN on the drain
+   Symptom: with the 3.0 V short-gate limit applied to the gate-drain and gate-bulk sides as well as the
+   gate-source side, load_sink's XM5, XM6 and XM12 read 3.30 V from gate to drain at fast (signoff sim
+   ratings and selftest at fast, schematic of load_sink), and deriv_amp's XMNO (L 0.5 um) 3.305 V in
+   power-down. Cause: each is an NMOS shorter than 0.6 um whose gate is low while its drain sits at VIN,
+   the level shifter's off input and the bias-leg switch under the clamped mirror line. The check had
+   held only VGS to the short-gate limit. Fix: XM5, XM6 and XM12 at L 0.6 um with W scaled by 0.6/0.45;
+   sink_accuracy, sink_loop_phase_margin and the load flag's rows are unchanged at every corner. XMNO
+   stays until deriv_amp is redesigned, and is listed with device_ratings. The SG13G2 Process
+   Specification (sections 2.4 and 2.5) gives no junction (VDB, VSB) rating for the hv devices, only a
+   typical well breakdown of 12 V, so the check applies none and says so.
+
+Load flag mismatch sample stopped at its trip
+   Symptom: in the first 16-sample run of flag_rise_mismatch at tt, sample 14 stopped with 'timestep too
+   small' on EN_N at 166.4 us, as LOAD_FLAG rose; the other 15 gave 73.06% to 82.41%. Cause: not isolated.
+   load_flag was the only cell without wire estimates, so its latch and shifter nodes had no capacitance
+   but the devices' own. Fix: wire estimates of 2 to 10 fF on every internal node and on FLAG; the same
+   sample then runs through (78.79%), and the 16 samples give 72.49% to 85.72% at 3 sigma (signoff sim
+   load_flag at tt with 16 samples, schematic). With the wire loads the shifter nodes of load_flag reach
+   1.8 mV above VIN for 126 ns in the ratings bench's no-load case at fast, which adds four devices
+   (XMKEEP1, XMKEEP2, XMSHIFTP1, XMSHIFTP2) to device_ratings' group of coupled excursions.
 
 Window threshold read on the fast part of the ramp
    Symptom: after the window_comp change for the disarm dip, one of 16 mismatch samples of the window

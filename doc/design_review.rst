@@ -437,3 +437,133 @@ layout. The change was built with the fix of W2.
      - minor
      - none in the circuit (see K2)
      - selftest_device_ratings at every corner, listed in signoff/pending at fast
+
+Review of the whole circuit
+---------------------------
+
+The whole circuit was run on a clean clone and read in two passes, one over the analog netlists and
+benches, one over the model, the logic, the flow and the self-test. Each finding was checked against the
+files, E1, E2, E4, E5 and E6 also by a run. E7 to E9 come from studies with ideal behavioural derivative
+amplifiers around the project's own error_amp, pass_device, divider and out_cap; they belong to the
+derivative amplifier's next revision, which is not built yet. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - noise_agreement compared the transistor loop with itself: the model took its closed-loop gains from
+       an .ac of the same loop whose .noise is the reference, so it read -0.21% to +0.08% and could not
+       fail.
+     - a check that cannot fail
+     - the model solves the loop's nodal equations with parameters from block runs at the corner
+       (error_amp's transconductance, output resistance and second pole, the Miller capacitor, the pass
+       device's two-port, out_cap, the divider as two RC lines with its feed-forward capacitor); the
+       closed loop gives only its .noise and operating point
+     - noise_agreement at every corner; tests/test_model.py: a hand-written single-pole loop, and the
+       recorded tt case failing past -25% with its loop gain at 0.1x and 0.2x. A factor of 2 moves the
+       noise by -10% or +4% only, so the row cannot catch it
+   * - E2
+     - The model decks fed ideal 100 nA bias legs; the circuit runs at 71 nA at slow and 146 nA at fast.
+     - model at a bias point the product does not have
+     - a bias deck runs the bias block from EN at the corner and the model decks take its leg currents
+     - model prints ib_ref_na, ib_ea_na and ib_da_na at every corner and sample
+   * - E3
+     - Each deck of one model sample restarted the seeded stream, so the n-th devices of different decks
+       drew equal numbers and the blocks' offsets within a sample were correlated.
+     - biases dc_error
+     - every model deck holds every model block in one order, unused blocks as stand-ins that draw as
+       many numbers and load nothing. The kit does draw rhigh mismatch, against the plan's reading, so
+       the model keeps the drawn divider ratio and prints the process specification's rhigh figure
+       beside it
+     - tests/test_model.py: the decks keep the common order, stand-ins draw as their blocks, two blocks'
+       offsets in one sample differ, and two blocks in decks of their own draw equal numbers (the old
+       fault); model prints divider_pct and divider_spec_sigma_pct
+   * - E4
+     - The rating check held only VGS of short hv gates to 3.0 V; at fast with the sink disabled,
+       load_sink's XM5, XM6 and XM12 (L 0.45 um) and deriv_amp's XMNO (L 0.5 um) held 3.30 V from gate to
+       drain, uncounted.
+     - reliability
+     - the limit on gd and gb as well as gs; XM5, XM6 and XM12 at L 0.6 um. XMNO stays until deriv_amp is
+       redesigned
+     - tests/test_ratings.py (a device over on gd alone and on gb alone, both orders); device_ratings and
+       selftest_device_ratings at every corner, listed in signoff/pending at fast
+   * - E5
+     - The slow-cold crossing was ss, 1.6 V, -40 C, the locked slow corner with typical passives, so ss
+       at 3.3 V and -40 C, the worst case of the level shifters and the EN start, was never run.
+     - untested corner
+     - slow_cold at VIN 3.3 V
+     - make crossings, recorded in the Corner crossings page
+   * - E6
+     - loop, loop_cf, psr and gate_transfer reached their operating point only through ngspice's
+       transient fallback, so no direct operating point confirmed the state under the phase margin and
+       supply-rejection figures.
+     - figures on an unproven point
+     - each deck settles the circuit by its own 100 us transient, reloads it with the settled voltages as
+       nodesets and 0.1 pS from every node to ground, and converges directly
+     - loop_op_settled, loop_cf_op_settled, psr_op_settled and gate_transfer_op_settled (operating point
+       against the settled transient, at most 1 mV) at every corner and load; 0.003 to 0.049 mV read
+   * - M1
+     - vout_no_load had no settle check, so a mean still creeping towards 1.27 V at the end of the run
+       would not show.
+     - minor
+     - the drift of VOUT over the last 50 us, from means over whole periods of the unloaded oscillation
+     - vout_no_load_settled at every corner; tests/test_reg_drift.py
+   * - M2
+     - The load flag's rising trip had no mismatch run, with 4 points of margin to a dead CODE5 at the
+       worst corner.
+     - minor
+     - a 16-sample row at tt
+     - flag_rise_mismatch
+   * - M3
+     - flow_violations did not count max slew, capacitance and fanout violations.
+     - a check that could not fail on them
+     - the timing script prints the three counts at both timing corners and the flow bench adds them
+     - flow_violations; tests/test_flow.py with counts of 2, 1 and 0
+   * - M4
+     - The logic bench compared PASS with values typed per case, not with the sequence's behaviour.
+     - a check that follows its cases
+     - a reference model of the sequence, driven by the sampled OK inputs, gives the expected PASS; the
+       typed value only cross-checks the case
+     - logic_failures (in the locked limits); the planted sequencer fault
+   * - M5
+     - A crossing failure stood under a pending key without a colon, the form kept for cells and faults
+       not built.
+     - minor
+     - the failure is recorded with the crossing runs and, while it stands, listed under a key with a
+       colon
+     - make crossings, recorded in the Corner crossings page
+   * - M6
+     - The README gave a 20 min aim for CI where the specification says 30, and said that the model's
+       block runs use the extracted core where one of them uses the derivative amplifier's schematic.
+     - minor
+     - the README states the 30 min aim, the measured time and the netlist of each model block run
+     - the README's sign-off section
+   * - E7
+     - With an ideal current amplifier (k 20, Cf 3 pF, one 100 MHz pole) the load step is 81 to 95 mV at
+       every corner, but a series input resistance of 300 ohm to 1 kOhm, a second pole at 100 MHz, or a
+       diode-like input at any idle current from 200 nA to 10 uA and any Cf from 0.5 to 3 pF makes it
+       ring or oscillate. Every follower and common-gate input tried so far sat in that band.
+     - blocks undershoot and overshoot
+     - not built yet: the derivative amplifier's next revision, to the envelope in the architecture, or
+       a buffered gate
+     - not covered yet; undershoot, overshoot and ringing_flag stay in signoff/pending
+   * - E8
+     - A 1 V line step in 1 us needs Cc dVIN/dt, about 6 uA, of gate current; the ideal amplifier with no
+       line path gives about 200 mV at every corner and load, and a capacitor from VIN into the gate does
+       nothing.
+     - blocks line_step_deviation
+     - not built yet: 0.75 pF from VIN into the sourcing half's ground-referenced input
+     - not covered yet; line_step_deviation stays in signoff/pending
+   * - E9
+     - The ideal amplifier that meets the transient with no ringing has only 26 to 36 deg at its frozen
+       points at 5 and 10 mA, so 45 deg at every frozen point would reject a working design.
+     - a gate that rejects the goal
+     - not built yet: frozen points kept as a diagnostic, ringing_flag and the step-halving run as the
+       gates
+     - not covered yet

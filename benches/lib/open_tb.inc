@@ -1,14 +1,15 @@
-* input supplies, the reference's own for the supply-rejection split
-vin vin 0 dc {vin_level} ac 0
-vinref vin_ref 0 dc {vin_level} ac 0
+* input supplies, the reference's own for the supply-rejection split; the operating point takes the dc
+* values, the settling transient ramps them up in 2 us from an unpowered start
+vin vin 0 dc {vin_level} ac 0 pwl(0 0 2u {vin_level})
+vinref vin_ref 0 dc {vin_level} ac 0 pwl(0 0 2u {vin_level})
 vgnd gnd_pin 0 0
 
 * reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
 
-* enable held high through 10 kohm
-ven en_src 0 {vin_level}
+* enable held high through 10 kohm, raised at 5 us with a 100 ns edge in the settling transient
+ven en_src 0 dc {vin_level} pwl(0 0 5u 0 5.1u {vin_level})
 ren en_src en 10k
 
 * load_sink enabled at the code for iload, driven at VOUT levels through 1 kohm
