@@ -9,86 +9,13 @@ xdut vin vin_ref gnd_pin vout vpass vout vref en en_lv arm sink_en code0 code1 c
 vinj vout vpass dc 0 ac 0
 iinj 0 vpass dc 0 ac 0
 
+.include lib/settle.inc
+
 .control
-set num_threads=1
-
-* settling transient
-* VIN ramps up in 2 us and EN rises at 5 us, as on a board, and every node's voltage at 99.9 us
-* becomes a nodeset of the operating point below. The maximum step and the current tolerance are those
-* of reg; 10 pA is small against the EN_LV delay latch's currents of 2 nA and more, and the reloaded
-* circuit keeps 1 pA.
-option abstol=1e-11
-stop when time = 99.9u
-tran 20n 100u uic
-wrnodev settled.ns
-resume
-
-* drift over the last 20 us, two halves
-let vout_early = 1e30
-let vout_late = 1e30
-let gate_early = 1e30
-let gate_late = 1e30
-meas tran vout_early avg v(vout) from=80u to=90u
-meas tran vout_late avg v(vout) from=90u to=100u
-meas tran gate_early avg v(xdut.gate) from=80u to=90u
-meas tran gate_late avg v(xdut.gate) from=90u to=100u
-let vout_settled_v = vout_late
-let gate_settled_v = gate_late
-let drift = 1e30
-let finish = time[length(time) - 1]
-if (finish > 99.99u) & (vout_early < 1e29) & (vout_late > 0.5) & (vout_late < 1e29) & (gate_early < 1e29) & (gate_late < 1e29)
-  let drift = abs(vout_late - vout_early) * 1e3
-  if abs(gate_late - gate_early) * 1e3 > drift
-    let drift = abs(gate_late - gate_early) * 1e3
-  end
-  let settled_drift_mv = drift
-  print vout_settled_v gate_settled_v settled_drift_mv
-else
-  echo loop: the settling transient was not measured
-end
-
-* the same circuit reloaded with those nodesets, so that every operating point below converges by
-* newton iteration into the running state instead of the zero state of the bias core and latches.
-* 0.1 pS from every node to ground (0.12 pA at 1.2 V) gives the nodes that only leakage holds in dc a
-* defined voltage: without it newton iteration diverged from nodes that the transient leaves far from
-* their dc values (at fast the enable delay's ramp 3 V, the disarmed comparators' supplies 0.6 V).
-* It stays out of the transient, where it made the time step fall to nothing on VREF as the EN_LV
-* latch tripped (at maximum steps of 200 ns down to 20 ns, one load or corner or another).
-listing r > settled_circuit.sp
-shell sed -i -e s/^.ic/.nodeset/ settled.ns
-echo "* reckon-rail loop gain at the settled operating point" > settled_deck.sp
-if $?temp
-  echo .temp $temp >> settled_deck.sp
-end
-echo .option rshunt=1e13 >> settled_deck.sp
-echo .include settled.ns >> settled_deck.sp
-echo .include settled_circuit.sp >> settled_deck.sp
-echo .end >> settled_deck.sp
-source settled_deck.sp
-
 set wr_singlescale
 set wr_vecnames
-op
 let pass_ma = -i(vinj) * 1e3
-let vout_op_v = v(vout)
-let gate_op_v = v(xdut.gate)
-print pass_ma vout_op_v gate_op_v
-if abs(v(vout) - 1.2) > 0.06
-  echo loop: the operating point is not regulating
-  quit 1
-end
-
-* operating point against the settled transient, only once the transient has settled within 0.1 mV
-let difference = abs(vout_op_v - tran1.vout_settled_v) * 1e3
-if abs(gate_op_v - tran1.gate_settled_v) * 1e3 > difference
-  let difference = abs(gate_op_v - tran1.gate_settled_v) * 1e3
-end
-if tran1.drift < 0.1
-  let op_settled_mv = difference
-  print op_settled_mv
-else
-  echo loop: the transient had not settled, so the operating point is not compared
-end
+print pass_ma
 
 alter vinj acmag = 1
 ac dec 40 10 10g

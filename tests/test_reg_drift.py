@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
 from measure import MeasureError  # noqa: E402
-from reg import drift, ringing_period  # noqa: E402
+from reg import TooShort, drift, ringing_period  # noqa: E402
 
 END = 300e-6
 
@@ -89,16 +89,26 @@ def test_only_the_last_150_us_count():
     assert drift(time, earlier)[0] == pytest.approx(2e-3, abs=0.05e-3)
 
 
-def test_loaded_run_of_80_us_reads_its_drift():
+def test_load_edge_before_the_start_is_left_out():
+    # a 200 mV recovery just before 60 us lies inside the window that the run alone would take
+    time = steps(6)
+    vout = unloaded(time, -1e-3) + np.where((time > 50e-6) & (time < 58e-6), 200e-3, 0)
+    short = time < 200e-6
+    assert drift(time[short], vout[short], start=60e-6)[0] == pytest.approx(-1e-3, abs=0.05e-3)
+    assert abs(drift(time[short], vout[short])[0] + 1e-3) > 0.5e-3
+
+
+def test_loaded_run_of_80_us_is_too_short():
     time = np.linspace(0, 80e-6, 8001)
     vout = 1.198 + 0.5e-3 * (time - 55e-6) / 50e-6
-    assert drift(time, vout)[0] == pytest.approx(0.5e-3, rel=1e-3)
+    with pytest.raises(TooShort, match="after 60 us"):
+        drift(time, vout, start=60e-6)
 
 
 def test_short_run_fails():
     time = steps()
     part = time > END - 40e-6
-    with pytest.raises(MeasureError, match="too little"):
+    with pytest.raises(MeasureError, match="too early"):
         drift(time[part], unloaded(time, 1e-3)[part])
 
 
@@ -134,6 +144,15 @@ def test_script_prints_the_drift(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(figures["vout_drift_mv"]) == pytest.approx(-2.0, abs=0.02)
     assert float(figures["vout_ringing_mv"]) == pytest.approx(last_swing(time, 5, 42e3, 1.0), rel=0.02)
+
+
+def test_script_prints_no_drift_for_a_loaded_run(tmp_path):
+    time = np.linspace(0, 80e-6, 8001)
+    write(tmp_path, time, 1.198 + 0.5e-3 * time / 80e-6)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "vout_drift_mv" not in done.stdout
+    assert "no drift figure" in done.stdout
 
 
 def test_script_fails_without_its_file(tmp_path):

@@ -14,6 +14,9 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 SPAN = 50e-6
 POINTS = 4001
 
+# the unloaded peak is read from 60 us on, 30 us after the deck's load edge, and so is the drift
+START = 60e-6
+
 
 def _running_means(cumulative, step, period):
     """Means over one period ending at each grid point from the period on, from the running integral."""
@@ -57,13 +60,17 @@ def ringing_period(value, step, shortest, longest):
     return float(min(dip[1] for dip in dips if dip[0] <= floor))
 
 
-def drift(time, vout, span=SPAN):
+class TooShort(MeasureError):
+    """The run ends before the drift's span and two of the shortest periods fit after the start."""
+
+
+def drift(time, vout, span=SPAN, start=None):
     """Signed drift of VOUT over the last span, and half its peak-to-peak over the last ringing period (volts).
 
     The unloaded output rings at tens of kilohertz with an amplitude far above the drift that matters.
     A mean over one whole ringing period cancels the ringing and its harmonics but for a rest from the
     ringing's decay, which a second such mean takes out. The drift is that twice-averaged VOUT at the
-    end less its value one span earlier.
+    end less its value one span earlier. Nothing before start (the run's first sample if None) is used.
     """
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
     if time.ndim != 1 or time.shape != vout.shape or len(time) < 2:
@@ -71,10 +78,12 @@ def drift(time, vout, span=SPAN):
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise monotonically")
     end = time[-1]
-    longest = min(span, (end - time[0] - span) / 2)
+    first = time[0] if start is None else max(start, time[0])
+    longest = min(span, (end - first - span) / 2)
     shortest = span / 50
     if longest < 2 * shortest:
-        raise MeasureError(f"the run lasts {(end - time[0]) * 1e6:.4g} us, too little for the drift over {span * 1e6:.4g} us")
+        raise TooShort(f"the run ends at {end * 1e6:.4g} us, too early for the drift over {span * 1e6:.4g} us "
+                       f"after {first * 1e6:.4g} us")
     if np.count_nonzero(time >= end - span - 2 * longest) < 40:
         raise MeasureError(f"fewer than 40 samples in the last {(span + 2 * longest) * 1e6:.4g} us")
 
@@ -102,7 +111,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, (vout,) = read_wrdata(folder / "vout.txt", ["v(vout)"])
-        change, ringing = drift(time, vout)
+        change, ringing = drift(time, vout, start=START)
+    except TooShort as error:
+        # the loaded runs stop at 80 us; no drift figure is printed, so a row that needs one fails
+        print(f"reg: no drift figure: {error}")
+        return
     except MeasureError as error:
         sys.exit(f"reg: {error}")
     print(f"vout_drift_mv = {change * 1e3:.4f}")
