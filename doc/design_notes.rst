@@ -642,8 +642,11 @@ Mismatch sample stopped at a crossing
    not isolated. The stop falls 4.7 us after reg's 10 mA load edge and 2.1 us after the time at which
    EN_LV rises in bias_start at this crossing (27.6 us after EN), so near the EN_LV delay latch, for
    which reg's current tolerance was raised to 10 pA before. The same sample ran to 1.19838 V with abstol at 100 pA, with vntol at 10 uV
-   and with a maximum step of 100 ns, and the other 15 samples ran as the deck stands. Fix: none yet,
-   because one sample cannot show which change holds. The failure is listed in signoff/pending.
+   and with a maximum step of 100 ns, and the other 15 samples ran as the deck stands. Fix: none in the
+   deck, because one sample cannot show which change holds. In make crossings at 1f4d965 all 16 samples
+   ran as the deck stands and the row read 1.2177 V at 3 sigma, met. Between the two runs load_sink's
+   short devices were lengthened to 0.6 um and load_flag gained wire estimates, both on nodes that the
+   load edge moves; which of them removed the stop was not isolated.
 
 Layout
 ------
