@@ -37,9 +37,21 @@ and PASS written from the last window only (logic_failures).
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
 sink, sink_loop, bias_start, load_flag, deriv_amp, deriv_idle and offset simulate their blocks'
-schematics, and the model's block runs use the extracted core. Corners: tt (VIN 2.5 V, 27 C), slow (ss,
-VIN 1.6 V, -40 C, resistors and capacitors wcs), fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst
-over the corners listed.
+schematics. Corners: tt (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs),
+fast (ff, VIN 3.3 V, 125 C, bcs). Each figure is the worst over the corners listed.
+
+The model (`model/`, run by `benches/model.py` at each corner and mismatch sample) takes its parameters
+from these block runs:
+
+| block run | netlist | what the model takes |
+|---|---|---|
+| `benches/model/bias.sp` | bias, schematic | the three bias legs, 100 to 120 us after EN_LV rises |
+| `benches/model/ref.sp` | ref_buffer, schematic | offset, output noise |
+| `benches/model/core.sp` | ldo_core extracted, pass_device schematic | error_amp's offset at each load and input, transconductance, gain and poles, Miller and FB capacitance, noise |
+| `benches/model/deriv.sp` | deriv_amp, schematic | idle gate current |
+| `benches/model/pass.sp` | pass_device, schematic | gate voltage for each load and input, gate-drain two-port |
+| `benches/model/divider.sp` | divider and out_cap, schematic | tap ratio, feed-forward and body capacitance, noise, output capacitance |
+| `benches/model/loop.sp` | ref_buffer, pass_device, divider and out_cap schematics around the extracted ldo_core | the closed loop's .noise and operating point, the reference that the model is judged against |
 
 Rows of the specification:
 
@@ -99,8 +111,8 @@ The project's own rows:
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
 
-The corner crossings (slow and cold, fast and hot at 1.6 V, passives against transistors) are run outside
-CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
+The corner crossings (slow and cold at VIN 3.3 V, fast and hot at 1.6 V, passives against transistors) are
+run outside CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
 by `make plots` from the CI run that its figures cite. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
