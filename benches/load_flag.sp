@@ -2,9 +2,10 @@ load_flag: pass current at which LOAD_FLAG rises and falls against the sink's co
 
 .param vin_level={vdd}
 
-* supplies; VOUT held at its regulated level so the pass device sees its working drain voltage
-vvin vin 0 {vin_level}
-vvout vout 0 1.2
+* supplies ramped up in 2 us from an unpowered start; VOUT held at its regulated level so the pass
+* device sees its working drain voltage
+vvin vin 0 pwl(0 0 2u {vin_level})
+vvout vout 0 pwl(0 0 2u 1.2)
 
 * bias block, enabled at 5 us, for the sink's leg
 ven en_source 0 pwl(0 0 5u 0 5.1u {vin_level})
@@ -20,7 +21,7 @@ xmcwin ib_win ib_win vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.
 * its gate line is the flag's reference
 vref reference_source 0 0.6
 rref reference_source vref_buf 10k
-vhigh logic_high 0 1.2
+vhigh logic_high 0 pwl(0 0 2u 1.2)
 vlow logic_low 0 0
 vsinken sink_en_source 0 pwl(0 0 10u 0 10.01u 1.2)
 rsinken sink_en_source sink_en 1k
@@ -36,7 +37,7 @@ xsink vin 0 sink_out vref_buf ib_sink en_n sink_en code0 code1 code2 code3 code4
 
 * pass device with its gate ramped from VIN down 1.4 V and back, through an ammeter on its drain
 * the slow ramp keeps the flag's own delay under 1% of the current it reads
-vgate gate_source 0 pwl(0 {vin_level} 30u {vin_level} 230u {vin_level - 1.4} 430u {vin_level})
+vgate gate_source 0 pwl(0 0 2u {vin_level} 30u {vin_level} 230u {vin_level - 1.4} 430u {vin_level})
 rgate gate_source gate 10k
 vpass vout_pass vout 0
 xpass vin gate vout_pass pass_device
@@ -55,7 +56,11 @@ cflag flag 0 5f
 .control
 set num_threads=1
 save v(flag) i(vpass) i(vsink)
-tran 100n 440u 0 100n
+
+* as in reg, 10 pA of current tolerance for the EN_LV delay latch, where one mismatch sample's time
+* step fell to nothing at 37 us with the default 1 pA
+option abstol=1e-11
+tran 100n 440u 0 100n uic
 meas tran t_rise when v(flag)=0.6 rise=1
 meas tran t_fall when v(flag)=0.6 fall=1 td=265u
 meas tran i_rise find i(vpass) at=t_rise

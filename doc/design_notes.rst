@@ -624,6 +624,12 @@ Load flag mismatch sample stopped at its trip
    load_flag at tt with 16 samples, schematic). With the wire loads the shifter nodes of load_flag reach
    1.8 mV above VIN for 126 ns in the ratings bench's no-load case at fast, which adds four devices
    (XMKEEP1, XMKEEP2, XMSHIFTP1, XMSHIFTP2) to device_ratings' group of coupled excursions.
+   In the CI run of 5188296 the same sample 14 reached the transient's initial operating point only
+   through ngspice's transient fallback, which signoff reports. The bench now starts unpowered (uic) with
+   VIN, VOUT and the code level ramped up in 2 us, as the other transient benches do. Sample 5 then
+   stopped with 'timestep too small' on the EN_LV delay latch at 37 us, so the bench takes reg's current
+   tolerance of 10 pA; all 16 samples then run, 72.51% to 85.69% at 3 sigma, and the corner figures
+   move by at most 0.14 points (signoff sim load_flag at tt with 16 samples, slow and fast, schematic).
 
 Window threshold read on the fast part of the ramp
    Symptom: after the window_comp change for the disarm dip, one of 16 mismatch samples of the window
