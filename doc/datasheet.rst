@@ -52,17 +52,18 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit 9f750da on a clean clone (2026-12-25, started 04:13 UTC). Corners: tt
+From the CI run of commit 6a79369 on a clean clone (2026-12-25, started 12:41 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
-rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks
-with the extracted core.
+rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at
+the corner (the extracted core, the other blocks' schematics), with the bias currents that the bias
+block's own run gives there.
 
 =========================================== ================ ======================= ========== ===============
 parameter                                   limit            value                   corners    source
 =========================================== ================ ======================= ========== ===============
 output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1969 to 1.1989 V      all        extracted core
-DC error, 3 sigma of 30 mismatch samples    within 3%        -1.58% to +1.42%        all        model
+DC error, 3 sigma of 30 mismatch samples    within 3%        -1.56% to +1.47%        all        model
 output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1840 to 1.2171 V      tt         extracted core
 ground current at 10 mA                     at most 6 uA     4.66 uA                 tt         extracted core
 undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   328 mV (277 at tt)      all        extracted core
@@ -70,8 +71,8 @@ overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt) 
 line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.145%                  all        extracted core
 loop phase margin, 100 uA to 10 mA          at least 45 deg  72.7 deg                all        extracted core
 supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.6 at tt)    all        extracted core
-output noise, 100 Hz to 100 kHz, 10 mA      none             179 uV rms (141 at tt)  all        extracted core
-noise model against the transistors         within 25%       -0.21% to +0.08%        all        model
+output noise, 100 Hz to 100 kHz, 10 mA      none             155 uV rms (141 at tt)  all        extracted core
+noise model against the transistors         within 25%       -0.23% to +1.28%        all        model
 start-up from EN to 90%, 10 mA              at most 20 us    19.6 us (9.7 at tt)     all        extracted core
 start-up peak                               at most 1.32 V   1.2004 V                all        extracted core
 unloaded output, 60 us to 300 us            at most 1.27 V   1.2217 V                all        extracted core
@@ -79,9 +80,10 @@ power-down input current, 125 C (stretch)   at most 100 nA   206 nA (71 at tt)  
 =========================================== ================ ======================= ========== ===============
 
 The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
-device, the divider and the output capacitor at 10 mA, with ideal 100 nA bias legs), which leaves out
-the bias block's own noise. The model adds each block's noise from its own .noise run through the loop
-gain and agrees with it within 0.21%.
+device, the divider and the output capacitor at 10 mA, with the bias currents of the bias block's run at
+the corner), which leaves out the bias block's own noise. The model carries each block's noise from its
+own .noise run to VOUT through its own loop equations, whose gains, poles and capacitances come from the
+blocks' runs, and agrees with the closed loop within 1.3%.
 
 The undershoot and overshoot rows are not met. The derivative amplifier's inputs are diodes at
 200 nA, so VOUT must move about 100 mV before Cf's current flows, and its two halves then act as a
@@ -92,10 +94,14 @@ VIN step of 1 V in 1 us moves VOUT by up to 1 V. EN must therefore be held low u
 and VIN must not step faster than the regulator's line rejection allows.
 
 At the fast corner, with VIN at exactly the kit's 3.3 V maximum and 125 C, about a hundred devices
-exceed the kit's 3.3 V rating for nanoseconds to microseconds during start-up, at the enable and load
-edges and through the self-test, the worst by 127 mV: the derivative amplifier's falling-edge input is
-carried above VIN by Cf at start-up and with no load. No device exceeds its rating at tt or slow. The
-count is listed as open (design notes, 'Devices over their rating at fast').
+exceed the kit's ratings (103 over start-up, the load edges and both unloaded states, 125 through the
+self-test). The worst is the derivative amplifier's power-down switch XMNO, an NMOS of 0.5 um whose gate
+sits 3.305 V below its drain, 305 mV past the kit's 3.0 V limit for short gates. Next is the
+derivative amplifier's falling-edge input, carried 127 mV above VIN by Cf at start-up and with no load;
+the rest are excursions of 1 to 60 mV for nanoseconds to microseconds at the enable and load edges. No
+device exceeds its rating at tt or slow. The count is listed as open until the derivative amplifier is
+redesigned (design notes, 'Devices over their rating at fast' and 'Short hv gates with VIN on the
+drain').
 
 The plots below are generated by doc/plots.py (make plots) from the run folders of the same CI run.
 

@@ -26,14 +26,19 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 9f750da on a clean clone with an empty HOME (2026-12-25, started 04:13 UTC;
-`.ci/run` wall time 2260 s, against an aim of 20 min: the self-test, the model's 90 samples and the two
-planted circuit faults take most of it). The CI run of 03bdd68, whose changes from 9f750da are in the docs,
-the plots and signoff/pending, gave the same figures in 2116 s. `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with
-every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero
-DRC errors, LVS match, the layout fault caught). The three planted faults of reckon_rail were caught: the
-feedback taken from the UV tap (vout_typ), an error-amplifier input finger at another width (dc_error)
-and PASS written from the last window only (logic_failures).
+From the CI run of commit 6a79369 on a clean clone with an empty HOME (2026-12-25, started 12:41 UTC,
+machine otherwise idle). `.ci/run` took 805 s of wall time, against the specification's aim of 30 minutes.
+`signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in `signoff/pending`,
+and `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught).
+The three planted faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an
+error-amplifier input finger at another width (the model's dc_error_nominal) and PASS written from the
+last window only (logic_failures).
+
+The slowest benches in that run, by the simulator time of their runs added up (signoff runs eight at
+once): reg (25 runs, 881 s, the unloaded 300 us run the longest at 81 s), the model (93 corner and
+mismatch runs, 862 s, at most 12 s each), selftest (426 s), loop (347 s) and load_step (281 s, 100 s
+for its longest run). The spec check took 663 s and the three planted faults 30 s.
+
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
 sink, sink_loop, bias_start, load_flag, deriv_amp, deriv_idle and offset simulate their blocks'
@@ -68,8 +73,8 @@ Rows of the specification:
 | psr_1khz at 10 mA | at least 40 dB | 40.8 dB (43.6 at tt) | tt, slow, fast | extracted core | met |
 | startup_time | at most 20 us | 19.6 us (9.7 at tt) | tt, slow, fast | extracted core | met |
 | startup_peak | at most 1.32 V | 1.2004 V | tt, slow, fast | extracted core | met |
-| dc_error, 3 sigma of 30 | within 3% | -1.58% to +1.42% | tt, slow, fast | model on the extracted core | met |
-| noise_agreement | within 25% | -0.21% | tt, slow, fast | model against the closed loop's .noise | met |
+| dc_error, 3 sigma of 30 | within 3% | -1.56% to +1.47% | tt, slow, fast | model on the extracted core | met |
+| noise_agreement | within 25% | +1.28% (+0.71 at tt, -0.23 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
 | bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
 | selftest_pass | 1 | 1 | tt, slow, fast | extracted core, sequencer in Icarus | met |
@@ -87,6 +92,7 @@ The project's own rows:
 | window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 0.33 uV | tt, slow, fast | schematic | met |
 | sink_loop_phase_margin | at least 45 deg | 79.1 deg | tt, slow, fast | schematic | met |
 | deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -43.9 dB | tt, slow, fast | extracted core | met |
+| loop_op_settled, loop_cf_op_settled, psr_op_settled, gate_transfer_op_settled | at most 1 mV | 0.049 mV | tt, slow, fast | extracted core | met |
 | fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
 | gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
 | enlv_delay | at least 22 us | 23.0 us | tt, slow, fast | schematic | met |
@@ -96,20 +102,23 @@ The project's own rows:
 | deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
 | deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
-| device_ratings | at most 0 | 99 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
+| device_ratings | at most 0 | 103 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
 | vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1840 to 1.2171 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
 | vout_no_load | at most 1.27 V | 1.2217 V | tt, slow, fast | extracted core | met |
+| vout_no_load_settled | within 1 mV | +0.011 mV | tt, slow, fast | extracted core | met |
 | vin_ramp_peak | at most 1.32 V | 1.909 V (1.660 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | flag_threshold_rise | 70% to 88% of code 100 | 72.1% to 83.6% | tt, slow, fast | schematic | met |
-| flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 73.9% | tt, slow, fast | schematic | met |
-| flag_disarmed, flag_unloaded | at most 0.1 V | 89 nV | tt, slow, fast | schematic | met |
+| flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 74.1% | tt, slow, fast | schematic | met |
+| flag_disarmed, flag_unloaded | at most 0.1 V | 122 nV | tt, slow, fast | schematic | met |
+| flag_rise_mismatch, 3 sigma of 16 | 70% to 88% of code 100 | 72.5% to 85.7% | tt | schematic | met |
 | selftest_device_ratings | at most 0 | 125 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
+| dc_error_nominal | within 1% | -0.264% | tt, slow, fast | model on the extracted core | met |
 
 The corner crossings (slow and cold at VIN 3.3 V, fast and hot at 1.6 V, passives against transistors) are
 run outside CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
