@@ -119,37 +119,25 @@ def test_short_hv_gate_at_3v3_fails_where_the_rated_length_passes(kind, short, l
     assert result["margins"][0].limit == pytest.approx(3.0)
 
 
-@pytest.mark.parametrize("kind, short, long, terminals", [
-    ("sg13_hv_pmos", 0.4, 0.5, dict(d="low", g="vin", s="vin", b="vin")),
-    ("sg13_hv_nmos", 0.45, 0.6, dict(d="vin", g="low", s="low", b="low")),
-])
-def test_short_hv_gate_over_only_on_the_drain_side_fails(kind, short, long, terminals):
+@pytest.mark.parametrize("kind, short, long, terminals, nodes, pair, volts", [
     # an off switch with 3.3 V across it: vgs and vgb are zero
-    nodes = held(vin=3.3, low=0.0)
-    rated = outcome([device("m1", kind, long, **terminals)], nodes)
-    assert rated["devices_over_rating"] == 0
-    result = outcome([device("m1", kind, short, **terminals)], nodes)
-    assert result["devices_over_rating"] == 1
-    assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
-    worst = result["margins"][0]
-    assert (worst.rule, worst.pair) == ("short_gate", "gd")
-    assert worst.volts == pytest.approx(3.3)
-    assert worst.margin == pytest.approx(-0.3)
-
-
-@pytest.mark.parametrize("kind, short, long", [("sg13_hv_pmos", 0.4, 0.5), ("sg13_hv_nmos", 0.45, 0.6)])
-def test_short_hv_gate_over_only_on_the_bulk_side_fails(kind, short, long):
+    ("sg13_hv_pmos", 0.4, 0.5, dict(d="low", g="vin", s="vin", b="vin"), dict(vin=3.3, low=0.0), "gd", 3.3),
+    ("sg13_hv_nmos", 0.45, 0.6, dict(d="vin", g="low", s="low", b="low"), dict(vin=3.3, low=0.0), "gd", 3.3),
     # gate, drain and source together at 0.2 V over a well at 3.3 V
-    nodes = held(well=3.3, mid=0.2)
-    rated = outcome([device("m1", kind, long, d="mid", g="mid", s="mid", b="well")], nodes)
+    ("sg13_hv_pmos", 0.4, 0.5, dict(d="mid", g="mid", s="mid", b="well"), dict(well=3.3, mid=0.2), "gb", 3.1),
+    ("sg13_hv_nmos", 0.45, 0.6, dict(d="mid", g="mid", s="mid", b="well"), dict(well=3.3, mid=0.2), "gb", 3.1),
+])
+def test_short_hv_gate_over_only_on_one_side_fails(kind, short, long, terminals, nodes, pair, volts):
+    waveforms = held(**nodes)
+    rated = outcome([device("m1", kind, long, **terminals)], waveforms)
     assert rated["devices_over_rating"] == 0
-    result = outcome([device("m1", kind, short, d="mid", g="mid", s="mid", b="well")], nodes)
+    result = outcome([device("m1", kind, short, **terminals)], waveforms)
     assert result["devices_over_rating"] == 1
     assert result["counts"] == {"gate_oxide": 0, "short_gate": 1, "drain_source": 0}
     worst = result["margins"][0]
-    assert (worst.rule, worst.pair) == ("short_gate", "gb")
-    assert worst.volts == pytest.approx(3.1)
-    assert worst.margin == pytest.approx(-0.1)
+    assert (worst.rule, worst.pair) == ("short_gate", pair)
+    assert worst.volts == pytest.approx(volts)
+    assert worst.margin == pytest.approx(3.0 - volts)
 
 
 @pytest.mark.parametrize("drain, well, pair, volts", [(3.25, 3.1, "gd", 3.25), (3.1, 3.25, "gb", 3.25)])
@@ -303,18 +291,14 @@ def test_missing_device_table_fails(tmp_path):
         read_devices(tmp_path / "devices.csv")
 
 
-def test_missing_column_fails(tmp_path):
-    write_case(tmp_path / "case.txt", {"xdut.d": np.full_like(TIME, 1.0)})
-    devices = [device("xdut.m1", "sg13_hv_nmos", 1.0, d="xdut.d", g="xdut.g", s="0", b="0")]
-    with pytest.raises(MeasureError, match="lacks xdut.g"):
-        read_case(tmp_path / "case.txt", "startup", devices, 10e-6)
-
-
-def test_missing_bulk_column_fails(tmp_path):
-    write_case(tmp_path / "case.txt", {"xdut.d": np.full_like(TIME, 1.0), "xdut.g": np.full_like(TIME, 3.0)})
-    devices = [device("xdut.m1", "sg13_hv_pmos", 0.4, d="xdut.d", g="xdut.g", s="xdut.d", b="xdut.well")]
-    with pytest.raises(MeasureError, match="lacks xdut.well"):
-        read_case(tmp_path / "case.txt", "startup", devices, 10e-6)
+@pytest.mark.parametrize("columns, kind, terminals, missing", [
+    (["xdut.d"], "sg13_hv_nmos", dict(d="xdut.d", g="xdut.g", s="0", b="0"), "xdut.g"),
+    (["xdut.d", "xdut.g"], "sg13_hv_pmos", dict(d="xdut.d", g="xdut.g", s="xdut.d", b="xdut.well"), "xdut.well"),
+])
+def test_missing_column_fails(tmp_path, columns, kind, terminals, missing):
+    write_case(tmp_path / "case.txt", {name: np.full_like(TIME, 1.0) for name in columns})
+    with pytest.raises(MeasureError, match=f"lacks {missing}"):
+        read_case(tmp_path / "case.txt", "startup", [device("xdut.m1", kind, 0.4, **terminals)], 10e-6)
 
 
 def test_device_table_without_a_bulk_node_fails(tmp_path):

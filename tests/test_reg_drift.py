@@ -161,22 +161,20 @@ def test_script_fails_without_its_file(tmp_path):
     assert "vout.txt" in done.stderr
 
 
-def test_script_fails_on_a_garbled_file(tmp_path):
-    time = steps()
-    write(tmp_path, time, unloaded(time, 1e-3))
-    lines = (tmp_path / "vout.txt").read_text().split("\n")
+def nan_line(text):
+    lines = text.split("\n")
     lines[len(lines) // 2] = "2.5e-04 nan(ind)"
-    (tmp_path / "vout.txt").write_text("\n".join(lines))
-    done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert "not a number" in done.stderr
+    return "\n".join(lines)
 
 
-def test_script_fails_on_the_wrong_vector(tmp_path):
+@pytest.mark.parametrize("garble, message", [
+    (nan_line, "not a number"),
+    (lambda text: text.replace("v(vout)", "v(gate)", 1), "lacks"),
+])
+def test_script_fails_on_a_garbled_file(tmp_path, garble, message):
     time = steps()
     write(tmp_path, time, unloaded(time, 1e-3))
-    text = (tmp_path / "vout.txt").read_text().replace("v(vout)", "v(gate)", 1)
-    (tmp_path / "vout.txt").write_text(text)
+    (tmp_path / "vout.txt").write_text(garble((tmp_path / "vout.txt").read_text()))
     done = run_script(tmp_path)
     assert done.returncode != 0
-    assert "lacks" in done.stderr
+    assert message in done.stderr
