@@ -175,8 +175,8 @@ Integration
   not been simulated.
 - Regulation is specified from 100 uA; keep at least that load while EN is high. With no load the output
   oscillates near 34 kHz, about 20 mV either side of a steady mean at tt after 300 us and decaying only
-  slowly (schematic of the blocks around the extracted ldo_core), and it stays below 1.27 V at every
-  corner.
+  slowly (signoff sim reg at tt at bc551da, schematic of the blocks around the extracted ldo_core), and
+  it stays below 1.27 V at every corner (CI run of 72f3ba9).
 - Drive TEST and CLK at VOUT levels, and keep TEST low in normal operation.
 
 The layout of ldo_core is described in the layout page.

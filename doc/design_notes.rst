@@ -197,7 +197,8 @@ No-load ringing
    fast (extracted ldo_core, CI run of 2026-12-24 in the README). In a run at tt the averages of the
    last two 10 us windows were still 3.7 mV apart. With the present core the oscillation at tt is about
    34 kHz and 22.6 mV either side from 100 to 150 us, 19.7 mV from 250 to 300 us, around a mean that
-   drifts by -0.0015 mV over the last 50 us (signoff sim reg at tt and no load, extracted ldo_core). That
+   drifts by -0.0015 mV over the last 50 us (signoff sim reg at tt and no load on the tree committed as
+   bc551da, extracted ldo_core). That
    drift is now printed and bounded (row vout_no_load_settled), so that a mean still creeping towards
    1.27 V at the end of the run shows. Because the two halves of a 10 us window cut the oscillation at
    different phases, the drift is taken from means over whole periods of the oscillation, the period
@@ -510,9 +511,25 @@ AC analyses on ngspice's transient fallback
    agrees with the settled transient within 0.003 to 0.049 mV at every corner and load, and phase
    margin (72.75 deg worst, tt, 10 mA), psr_1khz (40.82 dB at slow), deriv_loop_idle (-43.94 dB at
    fast), fb_gate_gain (72.34 dB at fast) and gate_window (0.522 V at slow) are those of the optran
-   runs (signoff sim of each bench at tt, slow and fast, extracted ldo_core, other blocks schematic).
+   runs (signoff sim of each bench at tt, slow and fast on the tree committed as bc551da, extracted
+   ldo_core, other blocks schematic; the CI run of 72f3ba9 read the same).
    A mismatch sample would draw anew in the reloaded circuit; these benches run at the corners only,
    and the comparison rows would show such a change.
+
+Drift figure of the loaded runs
+   Symptom: in make crossings at bc551da the 80 us loaded reg runs printed a VOUT drift of 142 to 210 mV
+   and a ringing of 25 mV, though VOUT had settled. Cause: the drift post-processor took its 50 us span
+   and two averaging periods from whatever the run held, which in an 80 us run reached back over the
+   load edge at 30 us and the start-up. Fix: nothing before 60 us is used, as for the unloaded peak, and a
+   run too short for the span after 60 us prints no drift figure and says so, so that a row which needs
+   one fails (tests/test_reg_drift.py).
+
+Dollar signs in an included control section
+   Symptom: moved into one include shared by the four ac benches, the settling steps lost '$temp' and
+   '$?temp' (an empty echo, 'missing if condition'), found in a two-resistor test deck. Cause: ngspice
+   reads '$' after a space in an included file as the start of an inline comment, control lines
+   included. Fix: the include quotes the one line that needs the temperature and drops the test on it;
+   signoff writes .temp into every run, and a missing one fails the reloaded deck.
 
 Enable edge
    Symptom: at one corner or another, transients stopped at the enable edge with "timestep too small",
@@ -629,7 +646,8 @@ Load flag mismatch sample stopped at its trip
    VIN, VOUT and the code level ramped up in 2 us, as the other transient benches do. Sample 5 then
    stopped with 'timestep too small' on the EN_LV delay latch at 37 us, so the bench takes reg's current
    tolerance of 10 pA; all 16 samples then run, 72.51% to 85.69% at 3 sigma, and the corner figures
-   move by at most 0.14 points (signoff sim load_flag at tt with 16 samples, slow and fast, schematic).
+   move by at most 0.14 points (signoff sim load_flag at tt with 16 samples, slow and fast, on the deck
+   committed as 6a79369, schematic).
 
 Window threshold read on the fast part of the ramp
    Symptom: after the window_comp change for the disarm dip, one of 16 mismatch samples of the window

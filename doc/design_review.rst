@@ -507,7 +507,8 @@ derivative amplifier's next revision, which is not built yet. No requirement was
      - each deck settles the circuit by its own 100 us transient, reloads it with the settled voltages as
        nodesets and 0.1 pS from every node to ground, and converges directly
      - loop_op_settled, loop_cf_op_settled, psr_op_settled and gate_transfer_op_settled (operating point
-       against the settled transient, at most 1 mV) at every corner and load; 0.003 to 0.049 mV read
+       against the settled transient, at most 1 mV) at every corner and load; 0.003 to 0.049 mV in the
+       CI run of 72f3ba9 (extracted ldo_core)
    * - M1
      - vout_no_load had no settle check, so a mean still creeping towards 1.27 V at the end of the run
        would not show.
