@@ -529,7 +529,7 @@ Dollar signs in an included control section
    '$?temp' (an empty echo, 'missing if condition'), found in a two-resistor test deck. Cause: ngspice
    reads '$' after a space in an included file as the start of an inline comment, control lines
    included. Fix: the include quotes the one line that needs the temperature and drops the test on it;
-   signoff writes .temp into every run, and a missing one fails the reloaded deck.
+   signoff writes .temp into every run. A run without one was not tried.
 
 Enable edge
    Symptom: at one corner or another, transients stopped at the enable edge with "timestep too small",

@@ -44,6 +44,8 @@ end
 * their dc values (at fast the enable delay's ramp 3 V, the disarmed comparators' supplies 0.6 V).
 * It stays out of the transient, where it made the time step fall to nothing on VREF as the EN_LV
 * latch tripped (at maximum steps of 200 ns down to 20 ns, one load or corner or another).
+* The shunt stays through the bench's own analyses; their figures equal those of the earlier transient
+* operating points (design notes).
 * The quotes keep the temperature's dollar sign, which an included line would otherwise lose as a comment.
 listing r > settled_circuit.sp
 shell sed -i -e s/^.ic/.nodeset/ settled.ns
