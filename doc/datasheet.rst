@@ -52,7 +52,7 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit 72f3ba9 on a clean clone (2026-12-25, started 12:58 UTC). Corners: tt
+From the CI run of commit bfe05fb on a clean clone (2026-12-25, started 13:14 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
 rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at

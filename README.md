@@ -26,19 +26,20 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 72f3ba9 on a clean clone with an empty HOME (2026-12-25, started 12:58 UTC,
+From the CI run of commit bfe05fb on a clean clone with an empty HOME (2026-12-25, started 13:14 UTC,
 machine otherwise idle); the commit that carries this README differs from it only in the README and the
-datasheet's run line. `.ci/run` took 852 s of wall time, against the specification's aim of 30 minutes
-(805 s for 6a79369 before it, whose figures were the same). `signoff run signoff/reckon_rail.toml` gave
-SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and `signoff/reckon_rail_core.toml` gave
-SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught). The three planted faults of
-reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an error-amplifier input finger at
-another width (the model's dc_error_nominal) and PASS written from the last window only (logic_failures).
+datasheet's run line. `.ci/run` took 749 s of wall time, against the specification's aim of 30 minutes
+(852 s for 72f3ba9 and 805 s for 6a79369 before it, with the same figures). `signoff run
+signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and
+`signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught).
+The three planted faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an
+error-amplifier input finger at another width (the model's dc_error_nominal) and PASS written from the
+last window only (logic_failures).
 
 The slowest benches in that run, by the simulator time of their runs added up (signoff runs eight at
-once): reg (25 runs, 993 s, the unloaded 300 us runs the longest at up to 89 s), the model (93 corner and
-mismatch runs, 891 s, at most 12 s each), selftest (453 s), loop (382 s), ratings (302 s, 105 s for its
-longest run) and load_step (295 s, 107 s). The spec check took 702 s and the three planted faults 34 s.
+once): the model (93 corner and mismatch runs, 867 s, at most 13 s each), reg (25 runs, 834 s, the
+unloaded 300 us runs the longest at up to 73 s), selftest (398 s), loop (324 s, 80 s for its longest run)
+and load_step (259 s, 91 s). The spec check took 615 s and the three planted faults 31 s.
 
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
