@@ -104,7 +104,7 @@ The project's own rows:
 | deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
 | deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
-| device_ratings | at most 0 | 103 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
+| device_ratings | at most 0 | 103 at fast, over whenever VIN is 3.3 V (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
 | vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1840 to 1.2171 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
@@ -117,7 +117,7 @@ The project's own rows:
 | flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 74.1% | tt, slow, fast | schematic | met |
 | flag_disarmed, flag_unloaded | at most 0.1 V | 122 nV | tt, slow, fast | schematic | met |
 | flag_rise_mismatch, 3 sigma of 16 | 70% to 88% of code 100 | 72.5% to 85.7% | tt | schematic | met |
-| selftest_device_ratings | at most 0 | 125 at fast (0 at tt and slow) | tt, slow, fast | extracted core | unmet, pending |
+| selftest_device_ratings | at most 0 | 125 at fast (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
 | dc_error_nominal | within 1% | -0.264% | tt, slow, fast | model on the extracted core | met |
