@@ -48,6 +48,12 @@ XM20 TAIL DT VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XCC GATE CZ cap_cmim w=63.2u l=63.2u
 XRZ CZ VOUT VSS rppd w=1u l=4u b=0 m=1
 
+* supply feed-forward, 0.5 pF into the reference-side diode: mirrored 3:1 into the gate, it carries
+* about a fifth of the miller current that lets the gate follow vin at 1 khz, so the loop needs less
+* ripple at fb. a larger capacitor slows the start-up at slow, because the vin ramp charges d1 while
+* en is low and only the diode bleeds it
+XCFF D1 VIN cap_cmim w=18.3u l=18.3u
+
 * power-down: gate to vin, bias and driver off; l 0.5 um since vgs reaches vin
 XMP1 GATE EN_VIN VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

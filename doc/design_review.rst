@@ -568,3 +568,9 @@ derivative amplifier's next revision, which is not built yet. No requirement was
      - not built yet: frozen points kept as a diagnostic, ringing_flag and the step-halving run as the
        gates
      - not covered yet
+   * - F1
+     - Reviewing the supply feed-forward (1 pF from VIN into error_amp's D1): startup_time read 20.011 us
+       at slow, because the VIN ramp charges D1 while EN is low.
+     - blocks startup_time
+     - 0.5 pF (41.6 dB, 19.94 us)
+     - psr_1khz_slow_hot; startup_time

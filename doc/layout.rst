@@ -1,7 +1,8 @@
 Layout of ldo_core
 ==================
 
-ldo_core (error_amp, deriv_amp, the Miller capacitor Cc and the two halves of Cf) is drawn by
+ldo_core (error_amp, deriv_amp, the Miller capacitor Cc, the supply feed-forward capacitor Cff and
+the two halves of Cf) is drawn by
 layout/ldo_core.py with gdstk. Every transistor, resistor and MIM unit is a PCell of the kit, drawn
 through the klayout module one variant at a time and copied into the gdstk library without the
 kit's marker and text layers. The script reads the device sizes and the nets from the schematics
@@ -13,10 +14,12 @@ writes build/layout/ldo_core.gds, which is never committed.
 Floorplan
 ---------
 
-The core is 239.5 um by 174.2 um (41,728 um2, the figure that sign-off reports as
+The core is 241.1 um by 175.4 um (42,289 um2, the figure that sign-off reports as
 ldo_core.area_um2). As layout/ldo_core.py prints them, error_amp (148.1 um by 84.5 um) sits on
-the left and deriv_amp (85.8 um by 65.0 um) on its right. A band of Metal4 bus lines, one for each net that leaves a
-block, runs above both, and the three capacitors (210.0 um by 68.0 um together) sit above the bus.
+the left and deriv_amp (85.8 um by 66.4 um) on its right. A band of Metal4 bus lines, one for each
+net that leaves a block, runs above both, and the four capacitors (236.1 um by 68.0 um together) sit
+above the bus, Cff leftmost. error_amp's diode node D1, which Cff drives, has the lowest bus line,
+beside VSS and away from GATE, FB and the derivative amplifier's inputs.
 
 Each block is a stack of regions. From the bottom up they are the resistors (r), the NMOS rows (n)
 and the PMOS rows (p). Every row of a region sits in its own cell of a tap ladder, a ring of tap
@@ -48,17 +51,17 @@ there, in the top cell, in the schematic's port order.
 ========== ========= ========
 port       layer     y (um)
 ========== ========= ========
-VIN        Metal4    87.7
-VSS        Metal4    86.5
-VREF_BUF   Metal4    93.7
-FB         Metal4    94.9
-GATE       Metal4    97.3
-VOUT       Metal4    96.1
+VIN        Metal4    88.9
+VSS        Metal4    87.7
+VREF_BUF   Metal4    94.9
+FB         Metal4    96.1
+GATE       Metal4    98.5
+VOUT       Metal4    97.3
 CF         Metal4    102.1
-IB_EA      Metal4    91.3
-IB_DA      Metal4    92.5
-EN_VIN     Metal4    88.9
-EN_N       Metal4    90.1
+IB_EA      Metal4    92.5
+IB_DA      Metal4    93.7
+EN_VIN     Metal4    90.1
+EN_N       Metal4    91.3
 ========== ========= ========
 
 Matching
@@ -88,12 +91,13 @@ XM6C                      d CCCCCC d          6 fingers between dummies
 The power-down switches (XMP1 to XMP5), XMBD and the nulling resistor XRZ need no matching and
 carry no dummies.
 
-Cc and both halves of Cf are each four equal square MIM units of 31.6 um (2 by 2, 1.5 pF each).
+Cc and both halves of Cf are each four equal square MIM units of 31.6 um (2 by 2, 1.5 pF each), and
+Cff four units of 9.15 um (0.125 pF each).
 The unit side follows from the schematic's area and MIM_UNITS, so the count can change without
 touching the rest of the script. The four bottom plates of a capacitor are joined on Metal5 and
 the four top plates on TopMetal1. Each plate of a capacitor has one lead down to the bus. As the
-schematic orders them, the top plates are GATE (Cc) and CF (Cf), so the bottom plate's larger
-capacitance to the substrate falls on CZ and on deriv_amp's low-impedance inputs.
+schematic orders them, the top plates are GATE (Cc), CF (Cf) and D1 (Cff), so the bottom plate's
+larger capacitance to the substrate falls on CZ, on deriv_amp's low-impedance inputs and on VIN.
 
 deriv_amp
 ---------

@@ -32,7 +32,7 @@ REGION_GAP = 3.0
 
 # top-level nets, in bus order from the blocks up to the capacitors
 # CF runs between DN and UP: side by side they coupled the two inputs of the derivative amplifier
-BUS_NETS = ["VSS", "VIN", "EN_VIN", "EN_N", "IB_EA", "IB_DA", "VREF_BUF", "FB", "VOUT",
+BUS_NETS = ["D1", "VSS", "VIN", "EN_VIN", "EN_N", "IB_EA", "IB_DA", "VREF_BUF", "FB", "VOUT",
             "GATE", "CZ", "DN", "CF", "UP"]
 
 # mim units per capacitor (rows, columns); the unit side follows from the schematic's area
@@ -522,6 +522,7 @@ def main():
     ea_map = dict(zip(ea_pins, core["XEA"]["nets"]))
     da_map = dict(zip(da_pins, core["XDA"]["nets"]))
     ea_map["CZ"] = "CZ"
+    ea_map["D1"] = "D1"
 
     # blocks side by side
     ea = Block(library.new_cell("error_amp"), error_amp_units(kit, ea_devices),
@@ -544,7 +545,8 @@ def main():
                 reach[net].append(x + shift)
 
     # capacitors over the bus
-    caps = [("XCC", ea_devices["XCC"], ea_map), ("XCF1", core["XCF1"], {}), ("XCF2", core["XCF2"], {})]
+    caps = [("XCFF", ea_devices["XCFF"], ea_map), ("XCC", ea_devices["XCC"], ea_map), ("XCF1", core["XCF1"], {}),
+            ("XCF2", core["XCF2"], {})]
     x = 2.0
     y = bus_y[BUS_NETS[-1]] + 4.0
     for name, device, names in caps:
