@@ -52,7 +52,7 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit bfe05fb on a clean clone (2026-12-25, started 13:14 UTC). Corners: tt
+From the CI run of commit 3b76a59 on a clean clone (2026-12-25, started 23:19 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
 rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at
@@ -63,21 +63,27 @@ block's own run gives there.
 parameter                                   limit            value                   corners    source
 =========================================== ================ ======================= ========== ===============
 output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1969 to 1.1989 V      all        extracted core
-DC error, 3 sigma of 30 mismatch samples    within 3%        -1.56% to +1.47%        all        model
-output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1840 to 1.2171 V      tt         extracted core
+DC error, 3 sigma of 30 mismatch samples    within 3%        -1.59% to +1.27%        all        model
+output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1842 to 1.2135 V      tt         extracted core
 ground current at 10 mA                     at most 6 uA     4.66 uA                 tt         extracted core
 undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   328 mV (277 at tt)      all        extracted core
 overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt)      all        extracted core
-line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.145%                  all        extracted core
+line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.146%                  all        extracted core
 loop phase margin, 100 uA to 10 mA          at least 45 deg  72.7 deg                all        extracted core
-supply rejection at 1 kHz, 10 mA            at least 40 dB   40.8 dB (43.6 at tt)    all        extracted core
-output noise, 100 Hz to 100 kHz, 10 mA      none             155 uV rms (141 at tt)  all        extracted core
-noise model against the transistors         within 25%       -0.23% to +1.28%        all        model
-start-up from EN to 90%, 10 mA              at most 20 us    19.6 us (9.7 at tt)     all        extracted core
-start-up peak                               at most 1.32 V   1.2004 V                all        extracted core
+supply rejection at 1 kHz, 10 mA            at least 40 dB   43.1 dB (46.1 at tt)    all        extracted core
+supply rejection at 1 kHz, 10 mA, hot       at least 40 dB   41.6 dB                 slow hot   extracted core
+output noise, 100 Hz to 100 kHz, 10 mA      none             156 uV rms (142 at tt)  all        extracted core
+noise model against the transistors         within 25%       +0.07% to +1.24%        all        model
+start-up from EN to 90%, 10 mA              at most 20 us    19.94 us (9.9 at tt)    all        extracted core
+start-up peak                               at most 1.32 V   1.2008 V                all        extracted core
 unloaded output, 60 us to 300 us            at most 1.27 V   1.2217 V                all        extracted core
 power-down input current, 125 C (stretch)   at most 100 nA   206 nA (71 at tt)       all        extracted core
 =========================================== ================ ======================= ========== ===============
+
+The slow hot row is the supply rejection at ss transistors with wcs passives, VIN 1.6 V and 125 C, a
+corner of its own configuration (signoff/reckon_rail_slow_hot.toml), where the pass device has the least
+voltage across it and the loop gain at 1 kHz is lowest. A 0.5 pF capacitor from VIN into the error
+amplifier's reference-side diode supplies part of the Miller current that lets the gate follow VIN.
 
 The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
 device, the divider and the output capacitor at 10 mA, with the bias currents of the bias block's run at
@@ -89,19 +95,20 @@ The undershoot and overshoot rows are not met. The derivative amplifier's inputs
 200 nA, so VOUT must move about 100 mV before Cf's current flows, and its two halves then act as a
 relay. The record of what was tried is in the design notes ('Undershoot above the limit', 'Line
 step'). Two more behaviours are outside the intended operation and are listed as open: with EN tied
-to VIN while VIN ramps in 2 us, VOUT rises to 1.66 V at tt and 1.91 V at fast for up to 58 us, and a
+to VIN while VIN ramps in 2 us, VOUT rises to 1.65 V at tt and 1.89 V at fast for up to 58 us, and a
 VIN step of 1 V in 1 us moves VOUT by up to 1 V. EN must therefore be held low until VIN is present,
 and VIN must not step faster than the regulator's line rejection allows.
 
 With VIN at 3.3 V, at any process and temperature, about a hundred devices exceed (103 at fast) the
-kit's ratings over start-up, the load edges and both unloaded states, and 125 do through the self-test
+kit's ratings over start-up, the load edges and both unloaded states, and 127 do through the self-test
 at fast. The worst is the derivative amplifier's power-down switch XMNO, an NMOS of 0.5 um whose gate
 sits 3.305 V below its drain, 305 mV past the kit's 3.0 V limit for short gates. Next is the derivative
 amplifier's falling-edge input, carried 127 mV above VIN by Cf at start-up and with no load; the rest
-are excursions of 1 to 60 mV for nanoseconds to microseconds at the enable and load edges. No device
-exceeds its rating at tt (VIN 2.5 V) or slow (VIN 1.6 V). The count is listed as open until the
-derivative amplifier is redesigned (design notes, 'Devices over their rating at fast' and 'Short hv
-gates with VIN on the drain').
+are excursions of 1 to 77 mV for nanoseconds to microseconds at the enable and load edges, the largest
+on the error amplifier's class-AB node DB at the enable edge with no load. No device exceeds its rating
+at tt (VIN 2.5 V) or slow (VIN 1.6 V). The count is listed as open until the derivative amplifier is
+redesigned (design notes, 'Devices over their rating at fast' and 'Short hv gates with VIN on the
+drain').
 
 The plots below are generated by doc/plots.py (make plots) from the run folders of the same CI run.
 

@@ -167,8 +167,11 @@ Supply rejection at slow, low input and hot
       as the EN_LV latch tripped. Not kept.
    3. Fix: 0.5 pF from VIN into D1. psr_1khz_slow_hot 41.63 dB, psr 42.50 dB at ss, 1.6 V, 27 C and
       43.13 dB at tt, 1.6 V, 125 C (signoff sim at the commit that carries this entry); startup_time at
-      slow 19.94 us against 19.57 us before. The load-step, line-step, VIN-ramp and rating figures
-      moved by under 2%.
+      slow 19.94 us against 19.57 us before. The load-step, line-step and VIN-ramp figures moved by
+      under 2%, none for the worse. device_ratings stays at 103 at fast and selftest_device_ratings
+      rose from 125 to 127, and D1, charged by the VIN ramp, lets XM11 hold error_amp's DB 76.8 mV
+      below ground at the enable edge with no load (41.3 mV before), the largest excursion after
+      deriv_amp's (CI run of 3b76a59).
 
 Line step (attempts)
    Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of

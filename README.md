@@ -26,20 +26,21 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit bfe05fb on a clean clone with an empty HOME (2026-12-25, started 13:14 UTC,
-machine otherwise idle); the commit that carries this README differs from it only in the README and the
-datasheet's run line. `.ci/run` took 749 s of wall time, against the specification's aim of 30 minutes
-(852 s for 72f3ba9 and 805 s for 6a79369 before it, with the same figures). `signoff run
-signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and
-`signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the layout fault caught).
+From the CI run of commit 3b76a59 on a clean clone with an empty HOME (2026-12-25, started 23:19 UTC,
+no other job of this session running); the commit that carries this README differs from it only in the
+documents and in the reasons written in `signoff/pending`. `.ci/run` took 1108 s of wall time, against
+the specification's aim of 30 minutes (749 s for bfe05fb with nearly the same circuit; every bench took
+30 to 60% longer in this run). `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every
+failed row listed in `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC
+errors, LVS match, the layout fault caught), and `signoff/reckon_rail_slow_hot.toml` gave SIGNOFF PASS.
 The three planted faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an
 error-amplifier input finger at another width (the model's dc_error_nominal) and PASS written from the
 last window only (logic_failures).
 
-The slowest benches in that run, by the simulator time of their runs added up (signoff runs eight at
-once): the model (93 corner and mismatch runs, 867 s, at most 13 s each), reg (25 runs, 834 s, the
-unloaded 300 us runs the longest at up to 73 s), selftest (398 s), loop (324 s, 80 s for its longest run)
-and load_step (259 s, 91 s). The spec check took 615 s and the three planted faults 31 s.
+The slowest benches in that run, by the wall time of their runs added up (signoff runs eight at once):
+the model (93 corner and mismatch runs, 1134 s, at most 16 s each), reg (25 runs, 1103 s, the unloaded
+300 us runs the longest at up to 101 s), loop (529 s, 133 s for its longest run), selftest (495 s) and
+load_step (421 s, 144 s). The spec check took 845 s and the three planted faults 41 s.
 
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
@@ -69,14 +70,15 @@ Rows of the specification:
 | ground_current at 10 mA | at most 6 uA | 4.66 uA | tt | extracted core | met |
 | undershoot | at most 120 mV | 328 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | overshoot | at most 120 mV | 207 mV (162 at tt) | tt, slow, fast | extracted core | unmet, pending |
-| line_min_input | within 1% | 0.145% | tt, slow, fast | extracted core | met |
+| line_min_input | within 1% | 0.146% | tt, slow, fast | extracted core | met |
 | phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
 | core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
-| psr_1khz at 10 mA | at least 40 dB | 40.8 dB (43.6 at tt) | tt, slow, fast | extracted core | met |
-| startup_time | at most 20 us | 19.6 us (9.7 at tt) | tt, slow, fast | extracted core | met |
-| startup_peak | at most 1.32 V | 1.2004 V | tt, slow, fast | extracted core | met |
-| dc_error, 3 sigma of 30 | within 3% | -1.56% to +1.47% | tt, slow, fast | model on the extracted core | met |
-| noise_agreement | within 25% | +1.28% (+0.71 at tt, -0.23 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
+| psr_1khz at 10 mA | at least 40 dB | 43.1 dB (46.1 at tt) | tt, slow, fast | extracted core | met |
+| psr_1khz_slow_hot at 10 mA (`signoff/reckon_rail_slow_hot.toml`) | at least 40 dB | 41.6 dB | ss, VIN 1.6 V, 125 C, wcs passives | extracted core | met |
+| startup_time | at most 20 us | 19.94 us (9.9 at tt) | tt, slow, fast | extracted core | met |
+| startup_peak | at most 1.32 V | 1.2008 V | tt, slow, fast | extracted core | met |
+| dc_error, 3 sigma of 30 | within 3% | -1.59% to +1.27% | tt, slow, fast | model on the extracted core | met |
+| noise_agreement | within 25% | +1.24% (+0.97 at tt, +0.07 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
 | bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
 | selftest_pass | 1 | 1 | tt, slow, fast | extracted core, sequencer in Icarus | met |
@@ -93,7 +95,7 @@ The project's own rows:
 | window_lo_threshold, window_hi_threshold | within 0.2% | -0.115%, 0.128% | tt, slow, fast | schematic | met |
 | window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 0.33 uV | tt, slow, fast | schematic | met |
 | sink_loop_phase_margin | at least 45 deg | 79.1 deg | tt, slow, fast | schematic | met |
-| deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -43.9 dB | tt, slow, fast | extracted core | met |
+| deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -43.2 dB | tt, slow, fast | extracted core | met |
 | loop_op_settled, loop_cf_op_settled, psr_op_settled, gate_transfer_op_settled | at most 1 mV | 0.049 mV | tt, slow, fast | extracted core | met |
 | fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
 | gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
@@ -105,19 +107,19 @@ The project's own rows:
 | deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
 | device_ratings | at most 0 | 103 at fast, over whenever VIN is 3.3 V (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
-| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1840 to 1.2171 V | tt | extracted core | met |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1842 to 1.2135 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
 | vout_no_load | at most 1.27 V | 1.2217 V | tt, slow, fast | extracted core | met |
-| vout_no_load_settled | within 1 mV | +0.011 mV | tt, slow, fast | extracted core | met |
-| vin_ramp_peak | at most 1.32 V | 1.909 V (1.660 at tt) | tt, slow, fast | extracted core | unmet, pending |
-| line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1012 mV (999 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| vout_no_load_settled | within 1 mV | -0.017 mV | tt, slow, fast | extracted core | met |
+| vin_ramp_peak | at most 1.32 V | 1.888 V (1.654 at tt) | tt, slow, fast | extracted core | unmet, pending |
+| line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1005 mV (990 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | flag_threshold_rise | 70% to 88% of code 100 | 72.1% to 83.6% | tt, slow, fast | schematic | met |
 | flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 74.1% | tt, slow, fast | schematic | met |
 | flag_disarmed, flag_unloaded | at most 0.1 V | 122 nV | tt, slow, fast | schematic | met |
 | flag_rise_mismatch, 3 sigma of 16 | 70% to 88% of code 100 | 72.5% to 85.7% | tt | schematic | met |
-| selftest_device_ratings | at most 0 | 125 at fast (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
+| selftest_device_ratings | at most 0 | 127 at fast (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
 | dc_error_nominal | within 1% | -0.264% | tt, slow, fast | model on the extracted core | met |
