@@ -151,22 +151,26 @@ Supply rejection at slow, low input and hot
    the pass device has about 0.4 V across it (gm 39.0 mS, gds 3.70 mS), so the gate must move 1.075
    times the VIN ripple, and error_amp's transconductance is 9.40 uS (model block runs at that corner).
    The single-pole estimate of the Miller path, w Cc track / (beta Gm) with the gate-capacitance term,
-   gives 40.0 dB. Attempts, extracted core:
+   gives 40.0 dB. Attempts, each with `signoff sim` of the psr, reg, startup or loop deck at the corner
+   named, on the extracted core; attempts 1 and 2 ran on uncommitted copies of 5366dbb with the change
+   applied, attempt 3 is commit 3b76a59:
 
    1. Driver ratio 3 to 4 (Gm 12.5 uS): 42.1 dB there and 43.4 dB at slow, but the unloaded output's
       limit cycle grew (vout_no_load 1.238 V at tt against 1.219 V, vout_no_load_settled 3.73 mV at
       slow against 1 mV). Not kept. A ratio of 3.5 gave 40.9 dB and a drift of 0.25 mV at slow, with a
-      mismatch sample of reg at tt stopping on a time step too small at VREF; with 0.5 pF of the feed-forward below,
-      0.72 mV. Not kept, because any rise of Gm over Cc raises the no-load crossover.
+      mismatch sample of reg at tt stopping on a time step too small at VREF; with 0.5 pF of the
+      feed-forward below, 0.72 mV. Not kept, because any rise of Gm over Cc raises the no-load
+      crossover.
    2. 1 pF from VIN into D1, the reference side's diode, which the 3:1 mirror turns into source
       current on the gate (design review, F1): 44.3 dB, but startup_time at slow 20.011 us against
       20 us. The VIN ramp charges D1 to about 0.6 V while EN is low and only the diode bleeds it, so the
-      source side fights the sink through the start-up. A clamp of D1 to VSS in power-down restored the
-      time (19.65 us) and raised the start-up peak to 1.264 V, because D1's larger capacitance then
-      lags as VOUT arrives. load_step at tt on that core also stopped on a time step too small at VREF
+      source side fights the sink through the start-up. An ideal clamp of D1 to VSS in power-down
+      restored the time (19.65 us) and raised the start-up peak to 1.264 V (an NMOS clamp on EN_N, on
+      the core's schematic: 18.0 us and 1.250 V), because D1's larger capacitance then lags as VOUT
+      arrives. load_step at tt on that core also stopped on a time step too small at VREF
       as the EN_LV latch tripped. Not kept.
    3. Fix: 0.5 pF from VIN into D1. psr_1khz_slow_hot 41.63 dB, psr 42.50 dB at ss, 1.6 V, 27 C and
-      43.13 dB at tt, 1.6 V, 125 C (signoff sim at the commit that carries this entry); startup_time at
+      43.13 dB at tt, 1.6 V, 125 C (signoff sim at 3b76a59); startup_time at
       slow 19.94 us against 19.57 us before. The load-step, line-step and VIN-ramp figures moved by
       under 2%, none for the worse. device_ratings stays at 103 at fast and selftest_device_ratings
       rose from 125 to 127, and D1, charged by the VIN ramp, lets XM11 hold error_amp's DB 76.8 mV
