@@ -9,10 +9,9 @@ xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 co
 vin vin 0 pwl(0 0 2u {vin_low} {t_up} {vin_low} {t_up+t_edge} {vin_high} {t_down} {vin_high} {t_down+t_edge} {vin_low})
 vgnd gnd_pin 0 0
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * enable through 10 kohm, 100 ns edge, at the input's level
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100n} {vin_low} {t_up} {vin_low} {t_up+t_edge} {vin_high} {t_down} {vin_high} {t_down+t_edge} {vin_low})

@@ -7,10 +7,9 @@ reckon-rail input-referred offsets of ref_buffer and error_amp at the regulator'
 vin vin 0 {vin_level}
 vout vout 0 1.2
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * bias legs
 iref ib_ref 0 100n

@@ -14,7 +14,6 @@ vin vin 0 pwl(0 0 2u {vin_level})
 vgnd gnd_pin 0 0
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100n} {vin_level})
 ren en_src en 10k
 

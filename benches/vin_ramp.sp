@@ -8,10 +8,9 @@ xdut vin gnd_pin vout vref en en_lv arm sink_en code0 code1 code2 code3 code4 co
 vin vin 0 pwl(0 0 {t_ramp} {vdd})
 vgnd gnd_pin 0 0
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * enable tied to the input through 10 kohm
 ren vin en 10k

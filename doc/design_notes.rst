@@ -529,7 +529,7 @@ AC analyses on ngspice's transient fallback
    (run.log: 'Transient op started'), so the small-signal figures stood on a state that no direct
    operating point had confirmed. Cause: the self-biased bias core and the latches have a zero state,
    and Newton iteration from zero finds it or diverges. Fix: each deck runs its own settling transient
-   (VIN ramped in 2 us, EN at 5 us, 100 us at reg's 20 ns step and a current tolerance of 10 pA), writes
+   (VIN ramped in 2 us, EN at 5 us, 100 us at the 20 ns step and 10 pA current tolerance of reg), writes
    every node's voltage at 99.9 us as a nodeset, reloads the same circuit with those nodesets and
    converges directly (dynamic gmin stepping at fast and 100 uA, plain Newton elsewhere). Each prints
    VOUT and GATE at the operating point beside the means of the last 10 us of the transient, once the
@@ -702,15 +702,7 @@ Mismatch sample stopped at a crossing
    deck, because one sample cannot show which change holds. In make crossings at 1f4d965 all 16 samples
    ran as the deck stands and the row read 1.2177 V at 3 sigma, met. Between the two runs load_sink's
    short devices were lengthened to 0.6 um and load_flag gained wire estimates, both on nodes that the
-   load edge moves; which of them removed the stop was not isolated. In make crossings at 027df31,
-   after error_amp gained its supply feed-forward capacitor and the extracted netlist its order, sample
-   6 at fast_hot_low and sample 15 at slow_passives_bcs stopped the same way on vref at 32.6 us and
-   31.6 us. Rerun outside signoff, both stopped again as the deck stood, and ran with abstol at 100 pA
-   or with 1 pF from VREF to ground, each giving 1.2110 V and 1.1985 V. reg with abstol at 100 pA
-   then stopped in its nominal 10 mA run at slow_passives_bcs (33.3 us), so the tolerance stays at
-   10 pA. Fix: every bench that feeds VREF through the 10 kOhm source now carries 1 pF of pin and wire
-   capacitance on VREF, which the bare 10 kOhm source lacked; the node that the step collapsed on is
-   then no longer a resistor and a few femtofarads.
+   load edge moves; which of them removed the stop was not isolated.
 
 Layout
 ------

@@ -4,10 +4,9 @@ vin vin 0 dc {vin_level} ac 0 pwl(0 0 2u {vin_level})
 vinref vin_ref 0 dc {vin_level} ac 0 pwl(0 0 2u {vin_level})
 vgnd gnd_pin 0 0
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * enable held high through 10 kohm, raised at 5 us with a 100 ns edge in the settling transient
 ven en_src 0 dc {vin_level} pwl(0 0 5u 0 5.1u {vin_level})

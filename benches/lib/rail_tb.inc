@@ -2,10 +2,9 @@
 vin vin 0 pwl(0 0 2u {vin_level} {t_line} {vin_level} {t_line+20u} {vin_mid} {t_line2} {vin_mid} {t_line2+20u} {vin_final})
 vgnd gnd_pin 0 0
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 0.6
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * enable through 10 kohm, 100 ns edge, at the input's level
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100n} {vin_level} {t_line} {vin_level} {t_line+20u} {vin_mid} {t_line2} {vin_mid} {t_line2+20u} {vin_final})

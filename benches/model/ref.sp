@@ -6,10 +6,9 @@ reckon-rail model: ref_buffer output at one input voltage and its output noise
 
 vin vin 0 {vin_level}
 
-* reference source through 10 kohm, with 1 pF of pin and wire capacitance on VREF
+* reference source through 10 kohm
 vrefsrc vref_src 0 dc 0.6 ac 0
 rref vref_src vref 10k
-cvref vref 0 1p
 
 * model blocks in their common order, the unused ones as stand-ins that draw their numbers
 xbias bias_draws
