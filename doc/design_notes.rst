@@ -704,6 +704,16 @@ Mismatch sample stopped at a crossing
    short devices were lengthened to 0.6 um and load_flag gained wire estimates, both on nodes that the
    load edge moves; which of them removed the stop was not isolated.
 
+   In make crossings at 027df31, after error_amp gained its supply feed-forward capacitor and the
+   extracted netlist a new device order (which moves every mismatch draw), sample 6 at fast_hot_low
+   and sample 15 at slow_passives_bcs stopped the same way on vref at 32.6 us and 31.6 us. Rerun
+   outside signoff, both stopped again as the deck stood, and both ran with abstol at 100 pA or with
+   1 pF from VREF to ground (1.2110 V and 1.1985 V each way). Neither change was kept: with abstol at
+   100 pA, reg's nominal 10 mA run at slow_passives_bcs stopped at 33.3 us, and with the 1 pF on VREF
+   in every bench, reg's sample 13 at tt stopped at 35.8 us in the CI run of 57e7974. Each change moves
+   the stop to another run, so the row stays listed for the crossings (signoff/pending). Cause: not
+   isolated beyond its place, vref while the EN_LV latch trips a few microseconds after the load edge.
+
 Layout
 ------
 
