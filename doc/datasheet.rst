@@ -52,7 +52,7 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit 3b76a59 on a clean clone (2026-12-25, started 23:19 UTC). Corners: tt
+From the CI run of commit d808390 on a clean clone (2026-12-26, started 01:12 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
 rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at

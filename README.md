@@ -26,21 +26,22 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 3b76a59 on a clean clone with an empty HOME (2026-12-25, started 23:19 UTC,
+From the CI run of commit d808390 on a clean clone with an empty HOME (2026-12-26, started 01:12 UTC,
 no other job of this session running); the commit that carries this README differs from it only in the
-documents and in the reasons written in `signoff/pending`. `.ci/run` took 1108 s of wall time, against
-the specification's aim of 30 minutes (749 s for bfe05fb with nearly the same circuit; every bench took
-30 to 60% longer in this run). `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every
-failed row listed in `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC
-errors, LVS match, the layout fault caught), and `signoff/reckon_rail_slow_hot.toml` gave SIGNOFF PASS.
-The three planted faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an
-error-amplifier input finger at another width (the model's dc_error_nominal) and PASS written from the
-last window only (logic_failures).
+README and the datasheet's run line. `.ci/run` took 1450 s of wall time, against the specification's aim
+of 30 minutes. The run of 3b76a59, with the same circuit and benches, gave the same figures in 1108 s,
+and that of bfe05fb took 749 s; the machine ran every bench more slowly in the later runs.
+`signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in
+`signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the
+layout fault caught), and `signoff/reckon_rail_slow_hot.toml` gave SIGNOFF PASS. The three planted
+faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an error-amplifier
+input finger at another width (the model's dc_error_nominal) and PASS written from the last window only
+(logic_failures).
 
 The slowest benches in that run, by the wall time of their runs added up (signoff runs eight at once):
-the model (93 corner and mismatch runs, 1134 s, at most 16 s each), reg (25 runs, 1103 s, the unloaded
-300 us runs the longest at up to 101 s), loop (529 s, 133 s for its longest run), selftest (495 s) and
-load_step (421 s, 144 s). The spec check took 845 s and the three planted faults 41 s.
+reg (25 runs, 1587 s, the unloaded 300 us runs the longest at up to 164 s), the model (93 corner and
+mismatch runs, 1324 s, at most 21 s each), selftest (793 s), loop (690 s, 170 s for its longest run)
+and loop_cf (539 s, 174 s). The spec check took 1167 s and the three planted faults 45 s.
 
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
