@@ -111,17 +111,16 @@ device that differs or is missing. A new deriv_amp therefore needs only a new ta
 Verification
 ------------
 
-The figures below are from the extracted layout (Magic, capacitance only) in the run
-`signoff run signoff/reckon_rail_core.toml`, unless a line says otherwise.
+The figures below are from the extracted layout (Magic, capacitance only) in the CI run of d808390
+(`signoff run signoff/reckon_rail_core.toml`; the wiring figures from the same command run on d4c3346,
+which has the same layout), unless a line says otherwise.
 
 ============================= ================================================================
 check                         result
 ============================= ================================================================
 DRC (kit deck, one thread)    no violation
-LVS                           fails: cells/deriv_amp.spice still holds four wire-estimate
-                              capacitors (XDA/C1 to C4), which cannot be drawn; with those four
-                              lines removed in a scratch copy, 54 devices and 11 ports match
-extraction                    1721 fF of wiring capacitance in all, of which 200 fF is on GATE
+LVS                           55 devices and 11 ports match
+extraction                    1784 fF of wiring capacitance in all, of which 199 fF is on GATE
 core_phase_margin             see the table below
 ============================= ================================================================
 
@@ -131,13 +130,13 @@ degrees:
 ======= ============== ==============
 corner  iload 100 uA   iload 10 mA
 ======= ============== ==============
-tt      93.77 deg      72.81 deg
-slow    92.75 deg      77.14 deg
-fast    95.09 deg      76.02 deg
+tt      93.36 deg      72.72 deg
+slow    92.50 deg      77.10 deg
+fast    94.68 deg      75.94 deg
 ======= ============== ==============
 
-At tt the schematic gives 93.82 and 72.86 degrees (`signoff sim signoff/reckon_rail_core.toml loop
---corner tt --schematic`), so the extracted wiring moves the margin by 0.05 degree. The schematics
+At tt the schematic gives 93.42 and 72.85 degrees (`signoff sim signoff/reckon_rail_core.toml loop
+--corner tt --schematic` on d4c3346), so the extracted wiring moves the margin by 0.13 degree or less. The schematics
 of error_amp and ldo_core no longer carry their estimated wire capacitors, which the extraction
 replaces.
 
