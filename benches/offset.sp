@@ -22,7 +22,7 @@ cwire vref_buf 0 30f
 * error_amp with the gate held near its 10 mA operating point (1.51 V at tt, 2.5 V)
 * a servo moves FB until the gate current is zero; its 10 ms pole against a dc loop gain of about
 * 1000 keeps the servo's crossover near 20 kHz, far below the amplifier's own poles
-xea vin 0 vref_buf fb gate vout ib_ea vin error_amp
+xea vin 0 vref_buf fb gate vout ib_ea vin 0 error_amp
 vgate gate 0 {gate_op}
 bservo servo 0 v = 0.6 - 1e8 * i(vgate)
 rservo servo fb 1meg

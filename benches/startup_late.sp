@@ -1,6 +1,8 @@
 reckon-rail start-up into a 10 mA current-type load with EN raised well after VIN
 * enable_case 0: vin ramps from 0 V in 2 us and en rises 8 us later; 1: vin stands at its level
-* from the operating point and en rises at 2 us; 2: as 1 with a stiff enable driver
+* from the operating point and en rises at 2 us; 2: as 1 with a stiff enable driver. ngspice reaches
+* that operating point only through its transient ramp of the sources, so nodes that leak slowly
+* (error_amp's D1, the bias leaker chain) hold the state of a recent ramp, not of vin present for long
 .param enable_case=0
 .param vin_level={vdd} vin_from_op={min(enable_case, 1)} stiff={max(enable_case - 1, 0)}
 .param t_enable={10u - 8u * vin_from_op} en_ohm={10k - 9k * stiff} en_edge={100n - 50n * stiff}

@@ -1,4 +1,4 @@
-.subckt error_amp VIN VSS INN INP GATE VOUT IB EN_VIN
+.subckt error_amp VIN VSS INN INP GATE VOUT IB EN_VIN EN_N
 * bias leg in, 100 nA at tt
 XMB IB IB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 300 nA standing tail, long l for supply rejection
@@ -50,8 +50,7 @@ XRZ CZ VOUT VSS rppd w=1u l=4u b=0 m=1
 
 * supply feed-forward, 0.5 pF into the reference-side diode: mirrored 3:1 into the gate, it carries
 * about a fifth of the miller current that lets the gate follow vin at 1 khz, so the loop needs less
-* ripple at fb. a larger capacitor slows the start-up at slow, because the vin ramp charges d1 while
-* en is low and only the diode bleeds it
+* ripple at fb. a larger capacitor makes d1 lag as vout arrives at the end of the start-up
 XCFF D1 VIN cap_cmim w=18.3u l=18.3u
 
 * power-down: gate to vin, bias and driver off; l 0.5 um since vgs reaches vin
@@ -60,4 +59,7 @@ XMP2 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMP3 D5 EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP4 DP EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP5 DT EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* d1 to ground while disabled: charge that the vin ramp couples through XCFF would otherwise turn the
+* source side on against the sink at the enable edge. minimum size, l 0.6 um for vgs up to vin
+XMRD1 D1 EN_N VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends

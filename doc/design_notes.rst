@@ -177,6 +177,30 @@ Supply rejection at slow, low input and hot
       below ground at the enable edge with no load (41.3 mV before), the largest excursion after
       deriv_amp's (CI run of 3b76a59).
 
+Start-up at slow with EN raised late
+   Symptom: into the current-type 10 mA load at slow, start-up took 20.14 us with EN 8 us after the VIN
+   ramp and 20.16 and 20.18 us from VIN's operating point with EN through 10 kOhm and 1 kOhm (row
+   startup_time_late_enable, extracted core), against 20 us. The locked start-up bench, with EN 3 us
+   after the ramp, read 19.94 us. Cause: Cff couples the VIN ramp into D1 while EN is low, and at
+   -40 C only the diode's subthreshold current bleeds it, so D1 still sat at 0.55 V 10 us after the
+   ramp. ngspice reaches the operating point only through its transient ramp of the sources, so D1 held
+   0.55 V there too. At the enable edge XM5 conducted, the source side pushed current into the gate
+   against the sink and XM11 held DB low, so the class-AB boost built up later and the gate reached
+   the pass device's threshold later. VOUT then rose at its usual 48 mV/us, which the derivative
+   amplifier's rising half sets, about 0.2 us behind. Taking Cff's four units out of the extraction gave
+   19.89 us. With D1 reset, Cff in or out gave 20.005 and 20.008 us, so its load plays no part once D1
+   starts from ground. Attempts, each with `signoff sim` of startup_late at slow on the extracted core:
+
+   1. An NMOS reset of D1 on EN_N (XMRD1, 0.5 um by 0.6 um), drawn at the end of the first NMOS row,
+      with EN_N's gate track beside DB and its spine beside D1: 19.96 to 20.005 us. Falling EN_N coupled
+      3.6 fF into DB and 7 fF into D1, and without those two capacitors the worst case read 19.958 us.
+   2. Fix: the same reset with EN_N's track and spine beside VSS. startup_late reads 19.92 to 19.96 us
+      at slow (10.2 us at tt, 5.6 us at fast, 17.4 us at ss, 1.6 V, 27 C and 14.0 us at
+      slow_passives_bcs), and the locked start-up bench 19.64 us at slow. Halving the time step moved the
+      worst case by 10 ns. The start-up peak at slow rose from 1.200 to 1.216 V, because D1 now starts
+      from ground and the source side comes on later as VOUT arrives (1.2003 V at tt and 1.2008 V at
+      fast). psr_1khz_slow_hot stays at 41.63 dB.
+
 Line step (attempts)
    Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of
    68c314a). As VIN steps from 2.3 V to 3.3 V in 1 us, VOUT rises about 520 mV at tt; as VIN falls, VOUT

@@ -574,3 +574,9 @@ derivative amplifier's next revision, which is not built yet. No requirement was
      - blocks startup_time
      - 0.5 pF (41.6 dB, 19.94 us)
      - psr_1khz_slow_hot; startup_time
+   * - F5
+     - D1 reset: the source side then lags VOUT (1.359 V peak at tt in a loop without deriv_amp), and
+       50 ns of margin is near solver tolerance.
+     - may block startup_peak
+     - whole circuit peaks at 1.216 V; EN_N beside VSS
+     - startup_late; startup

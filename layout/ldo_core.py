@@ -340,7 +340,7 @@ ERROR_AMP = [
     ]),
     ("n", [
         [("dCCCCCCd", {"C": "XM6C"}), ("G", {"G": "XMBD"}), ("dABBAd", {"A": "XM15", "B": "XM16"}),
-         ("dEFFEd", {"E": "XM17", "F": "XM18"})],
+         ("dEFFEd", {"E": "XM17", "F": "XM18"}), ("H", {"H": "XMRD1"})],
         [("dECABDDBACEd", {"A": "XM3", "B": "XM4", "C": "XM11", "D": "XM10", "E": "XM12"})],
         [("dABBAABBAABBAd", {"A": "XM5", "B": "XM6"})],
     ]),
@@ -351,6 +351,13 @@ ERROR_AMP = [
         [("dABBCAABd", {"A": "XM7", "B": "XM8", "C": "XM9"}), ("dABBAd", {"A": "XM13", "B": "XM14"})],
     ]),
 ]
+
+
+# EN_N falls at the enable edge, so its spine and the D1 reset's gate track sit beside VSS: beside
+# D1 and the class-AB node DB they pulled both down and slowed the start-up at slow by 50 ns
+ERROR_AMP_SPINES = ["CS", "D2", "D5", "DA", "DB", "DP", "DT", "TAIL", "VBC", "CZ", "D1", "EN_VIN", "GATE", "IB",
+                    "INN", "INP", "VIN", "VOUT", "VSS", "EN_N"]
+ERROR_AMP_TRACKS = {("n", 0): (["D1", "VSS", "CS", "GATE", "VBC", "DA", "DB", "DT"], ["VBC", "DA", "DB", "VSS", "EN_N"])}
 
 
 KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh"}
@@ -526,7 +533,7 @@ def main():
 
     # blocks side by side
     ea = Block(library.new_cell("error_amp"), error_amp_units(kit, ea_devices),
-               {"n": "VSS", "r": "VSS", "p": "VIN"}, set(ea_map))
+               {"n": "VSS", "r": "VSS", "p": "VIN"}, set(ea_map), ERROR_AMP_SPINES, ERROR_AMP_TRACKS)
     da = deriv_amp(kit, library.new_cell("deriv_amp"), set(da_map))
     offset = snap(ea.width + 4.0)
     top.add(gdstk.Reference(ea.cell, (0, 0)), gdstk.Reference(da.cell, (offset, 0)))
