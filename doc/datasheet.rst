@@ -84,6 +84,8 @@ The slow hot row is the supply rejection at ss transistors with wcs passives, VI
 corner of its own configuration (signoff/reckon_rail_slow_hot.toml), where the pass device has the least
 voltage across it and the loop gain at 1 kHz is lowest. A 0.5 pF capacitor from VIN into the error
 amplifier's reference-side diode supplies part of the Miller current that lets the gate follow VIN.
+That diode is held at ground while EN is low, so the charge that the capacitor couples in from a VIN
+ramp cannot turn the source side on at the enable edge and slow the start-up.
 
 The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
 device, the divider and the output capacitor at 10 mA, with the bias currents of the bias block's run at

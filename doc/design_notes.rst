@@ -735,8 +735,10 @@ Mismatch sample stopped at a crossing
    1 pF from VREF to ground (1.2110 V and 1.1985 V each way). Neither change was kept: with abstol at
    100 pA, reg's nominal 10 mA run at slow_passives_bcs stopped at 33.3 us, and with the 1 pF on VREF
    in every bench, reg's sample 13 at tt stopped at 35.8 us in the CI run of 57e7974. Each change moves
-   the stop to another run, so the row stays listed for the crossings (signoff/pending). Cause: not
-   isolated beyond its place, vref while the EN_LV latch trips a few microseconds after the load edge.
+   the stop to another run. Cause: not isolated beyond its place, vref while the EN_LV latch trips a
+   few microseconds after the load edge. In make crossings at 2caa339, with error_amp's D1 reset and so
+   another device order, all 16 samples ran at every crossing and the row is met (1.1858 V to 1.2109 V
+   at 3 sigma), so it is no longer listed. The trap may come back with the next change of the netlist.
 
 Layout
 ------

@@ -51,17 +51,17 @@ there, in the top cell, in the schematic's port order.
 ========== ========= ========
 port       layer     y (um)
 ========== ========= ========
-VIN        Metal4    88.9
-VSS        Metal4    87.7
-VREF_BUF   Metal4    94.9
-FB         Metal4    96.1
-GATE       Metal4    98.5
-VOUT       Metal4    97.3
-CF         Metal4    102.1
-IB_EA      Metal4    92.5
-IB_DA      Metal4    93.7
-EN_VIN     Metal4    90.1
-EN_N       Metal4    91.3
+VIN        Metal4    91.0
+VSS        Metal4    89.8
+VREF_BUF   Metal4    97.0
+FB         Metal4    98.2
+GATE       Metal4    100.6
+VOUT       Metal4    99.4
+CF         Metal4    104.2
+IB_EA      Metal4    94.6
+IB_DA      Metal4    95.8
+EN_VIN     Metal4    92.2
+EN_N       Metal4    93.4
 ========== ========= ========
 
 Matching
@@ -88,8 +88,10 @@ XMB, XMT, XMBC            d TBTCT d           bias mirror, XMT split round XMB a
 XM6C                      d CCCCCC d          6 fingers between dummies
 ========================= =================== ============================================
 
-The power-down switches (XMP1 to XMP5), XMBD and the nulling resistor XRZ need no matching and
-carry no dummies.
+The power-down switches (XMP1 to XMP5), the D1 reset XMRD1, XMBD and the nulling resistor XRZ need
+no matching and carry no dummies. EN_N falls at the enable edge, so its spine is the last of
+error_amp's channel, beside VSS, and XMRD1's gate track runs above a VSS track at the end of the first
+NMOS row, away from D1 and the class-AB node DB.
 
 Cc and both halves of Cf are each four equal square MIM units of 31.6 um (2 by 2, 1.5 pF each), and
 Cff four units of 9.15 um (0.125 pF each).
