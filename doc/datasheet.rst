@@ -52,7 +52,7 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit d808390 on a clean clone (2026-12-26, started 01:12 UTC). Corners: tt
+From the CI run of commit 8647468 on a clean clone (2026-12-26, started 05:11 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
 rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at
@@ -63,8 +63,8 @@ block's own run gives there.
 parameter                                   limit            value                   corners    source
 =========================================== ================ ======================= ========== ===============
 output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1969 to 1.1989 V      all        extracted core
-DC error, 3 sigma of 30 mismatch samples    within 3%        -1.59% to +1.27%        all        model
-output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1842 to 1.2135 V      tt         extracted core
+DC error, 3 sigma of 30 mismatch samples    within 3%        -1.40% to +0.97%        all        model
+output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1871 to 1.2099 V      tt         extracted core
 ground current at 10 mA                     at most 6 uA     4.66 uA                 tt         extracted core
 undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   328 mV (277 at tt)      all        extracted core
 overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt)      all        extracted core
@@ -74,10 +74,12 @@ supply rejection at 1 kHz, 10 mA            at least 40 dB   43.1 dB (46.1 at tt
 supply rejection at 1 kHz, 10 mA, hot       at least 40 dB   41.6 dB                 slow hot   extracted core
 output noise, 100 Hz to 100 kHz, 10 mA      none             156 uV rms (142 at tt)  all        extracted core
 noise model against the transistors         within 25%       +0.07% to +1.24%        all        model
-start-up from EN to 90%, 10 mA              at most 20 us    19.94 us (9.9 at tt)    all        extracted core
-start-up peak                               at most 1.32 V   1.2008 V                all        extracted core
-unloaded output, 60 us to 300 us            at most 1.27 V   1.2217 V                all        extracted core
-power-down input current, 125 C (stretch)   at most 100 nA   206 nA (71 at tt)       all        extracted core
+start-up from EN to 90%, 10 mA              at most 20 us    19.64 us (9.5 at tt)    all        extracted core
+start-up peak                               at most 1.32 V   1.2163 V                all        extracted core
+start-up, EN late or VIN present, 10 mA     at most 20 us    19.96 us (10.2 at tt)   all        extracted core
+start-up peak, EN late or VIN present       at most 1.32 V   1.2164 V                all        extracted core
+unloaded output, 60 us to 300 us            at most 1.27 V   1.2271 V                all        extracted core
+power-down input current, 125 C (stretch)   at most 100 nA   205 nA (70 at tt)       all        extracted core
 =========================================== ================ ======================= ========== ===============
 
 The slow hot row is the supply rejection at ss transistors with wcs passives, VIN 1.6 V and 125 C, a
@@ -86,6 +88,10 @@ voltage across it and the loop gain at 1 kHz is lowest. A 0.5 pF capacitor from 
 amplifier's reference-side diode supplies part of the Miller current that lets the gate follow VIN.
 That diode is held at ground while EN is low, so the charge that the capacitor couples in from a VIN
 ramp cannot turn the source side on at the enable edge and slow the start-up.
+
+The late-enable rows start into a current-type 10 mA load with EN raised 8 us after a 2 us VIN ramp, and
+with VIN present from the operating point, which ngspice reaches only through its own transient ramp of
+the sources (signoff/reckon_rail_late_enable.toml). The slowest case is at slow, 41 ns inside the limit.
 
 The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
 device, the divider and the output capacitor at 10 mA, with the bias currents of the bias block's run at
@@ -101,13 +107,13 @@ to VIN while VIN ramps in 2 us, VOUT rises to 1.65 V at tt and 1.89 V at fast fo
 VIN step of 1 V in 1 us moves VOUT by up to 1 V. EN must therefore be held low until VIN is present,
 and VIN must not step faster than the regulator's line rejection allows.
 
-With VIN at 3.3 V, at any process and temperature, about a hundred devices exceed (103 at fast) the
-kit's ratings over start-up, the load edges and both unloaded states, and 127 do through the self-test
+With VIN at 3.3 V, at any process and temperature, about a hundred devices exceed (102 at fast) the
+kit's ratings over start-up, the load edges and both unloaded states, and 126 do through the self-test
 at fast. The worst is the derivative amplifier's power-down switch XMNO, an NMOS of 0.5 um whose gate
 sits 3.305 V below its drain, 305 mV past the kit's 3.0 V limit for short gates. Next is the derivative
-amplifier's falling-edge input, carried 127 mV above VIN by Cf at start-up and with no load; the rest
-are excursions of 1 to 77 mV for nanoseconds to microseconds at the enable and load edges, the largest
-on the error amplifier's class-AB node DB at the enable edge with no load. No device exceeds its rating
+amplifier's falling-edge input, carried 140 mV above VIN by Cf at start-up and with no load; the rest
+are excursions of 1 to 61 mV for nanoseconds to microseconds at the enable and load edges, the largest
+on the bias block's leg XMLDA at the enable edge. No device exceeds its rating
 at tt (VIN 2.5 V) or slow (VIN 1.6 V). The count is listed as open until the derivative amplifier is
 redesigned (design notes, 'Devices over their rating at fast' and 'Short hv gates with VIN on the
 drain').
@@ -178,8 +184,9 @@ Integration
 
 - Connect VREF to a 0.6 V reference with an output impedance near 10 kOhm; the reference buffer's input
   is a PMOS gate.
-- Hold EN low while VIN ramps, and raise it once VIN is within its range. EN low pulls VOUT to ground,
-  resets the self-test and leaves the load unsupplied.
+- Hold EN low while VIN ramps, and raise it once VIN is within its range. The start-up rows cover EN
+  raised 3 us and 8 us after a 2 us VIN ramp and with VIN present from the operating point. EN low pulls
+  VOUT to ground, resets the self-test and leaves the load unsupplied.
 - No external capacitor is needed on VOUT. Additional capacitance on VOUT lowers the output pole and has
   not been simulated.
 - Regulation is specified from 100 uA; keep at least that load while EN is high. With no load the output

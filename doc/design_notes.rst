@@ -199,7 +199,8 @@ Start-up at slow with EN raised late
       slow_passives_bcs), and the locked start-up bench 19.64 us at slow. Halving the time step moved the
       worst case by 10 ns. The start-up peak at slow rose from 1.200 to 1.216 V, because D1 now starts
       from ground and the source side comes on later as VOUT arrives (1.2003 V at tt and 1.2008 V at
-      fast). psr_1khz_slow_hot stays at 41.63 dB.
+      fast). psr_1khz_slow_hot stays at 41.63 dB (CI run of 8647468; the two crossing corners by
+      `signoff sim` at 2caa339).
 
 Line step (attempts)
    Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of

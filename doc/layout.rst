@@ -14,8 +14,8 @@ writes build/layout/ldo_core.gds, which is never committed.
 Floorplan
 ---------
 
-The core is 241.1 um by 175.4 um (42,289 um2, the figure that sign-off reports as
-ldo_core.area_um2). As layout/ldo_core.py prints them, error_amp (148.1 um by 84.5 um) sits on
+The core is 241.1 um by 177.5 um (42,795 um2, the figure that sign-off reports as
+ldo_core.area_um2). As layout/ldo_core.py prints them, error_amp (148.8 um by 86.6 um) sits on
 the left and deriv_amp (85.8 um by 66.4 um) on its right. A band of Metal4 bus lines, one for each
 net that leaves a block, runs above both, and the four capacitors (236.1 um by 68.0 um together) sit
 above the bus, Cff leftmost. error_amp's diode node D1, which Cff drives, has the lowest bus line,
@@ -113,16 +113,15 @@ device that differs or is missing. A new deriv_amp therefore needs only a new ta
 Verification
 ------------
 
-The figures below are from the extracted layout (Magic, capacitance only) in the CI run of d808390
-(`signoff run signoff/reckon_rail_core.toml`; the wiring figures from the same command run on d4c3346,
-which has the same layout), unless a line says otherwise.
+The figures below are from the extracted layout (Magic, capacitance only) in the CI run of 8647468
+(`signoff run signoff/reckon_rail_core.toml`), unless a line says otherwise.
 
 ============================= ================================================================
 check                         result
 ============================= ================================================================
 DRC (kit deck, one thread)    no violation
-LVS                           55 devices and 11 ports match
-extraction                    1784 fF of wiring capacitance in all, of which 199 fF is on GATE
+LVS                           56 devices and 11 ports match
+extraction                    1820 fF of wiring capacitance in all, of which 200 fF is on GATE
 core_phase_margin             see the table below
 ============================= ================================================================
 
@@ -132,13 +131,13 @@ degrees:
 ======= ============== ==============
 corner  iload 100 uA   iload 10 mA
 ======= ============== ==============
-tt      93.36 deg      72.72 deg
-slow    92.50 deg      77.10 deg
-fast    94.68 deg      75.94 deg
+tt      93.35 deg      72.71 deg
+slow    92.50 deg      77.09 deg
+fast    94.67 deg      75.93 deg
 ======= ============== ==============
 
 At tt the schematic gives 93.42 and 72.85 degrees (`signoff sim signoff/reckon_rail_core.toml loop
---corner tt --schematic` on d4c3346), so the extracted wiring moves the margin by 0.13 degree or less. The schematics
+--corner tt --schematic` on 8647468), so the extracted wiring moves the margin by 0.14 degree or less. The schematics
 of error_amp and ldo_core no longer carry their estimated wire capacitors, which the extraction
 replaces.
 

@@ -26,22 +26,22 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit d808390 on a clean clone with an empty HOME (2026-12-26, started 01:12 UTC,
+From the CI run of commit 8647468 on a clean clone with an empty HOME (2026-12-26, started 05:11 UTC,
 no other job of this session running); the commit that carries this README differs from it only in the
-README and the datasheet's run line. `.ci/run` took 1450 s of wall time, against the specification's aim
-of 30 minutes. The run of 3b76a59, with the same circuit and benches, gave the same figures in 1108 s,
-and that of bfe05fb took 749 s; the machine ran every bench more slowly in the later runs.
+README, the datasheet, the layout page, the design notes, the plots and the reasons in
+`signoff/pending`. `.ci/run` took 1089 s of wall time, against the specification's aim of 30 minutes.
 `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in
 `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the
-layout fault caught), and `signoff/reckon_rail_slow_hot.toml` gave SIGNOFF PASS. The three planted
-faults of reckon_rail were caught: the feedback taken from the UV tap (vout_typ), an error-amplifier
-input finger at another width (the model's dc_error_nominal) and PASS written from the last window only
-(logic_failures).
+layout fault caught), and `signoff/reckon_rail_slow_hot.toml` and `signoff/reckon_rail_late_enable.toml`
+gave SIGNOFF PASS. The three planted faults of reckon_rail were caught: the feedback taken from the UV
+tap (vout_typ), an error-amplifier input finger at another width (the model's dc_error_nominal) and PASS
+written from the last window only (logic_failures).
 
 The slowest benches in that run, by the wall time of their runs added up (signoff runs eight at once):
-reg (25 runs, 1587 s, the unloaded 300 us runs the longest at up to 164 s), the model (93 corner and
-mismatch runs, 1324 s, at most 21 s each), selftest (793 s), loop (690 s, 170 s for its longest run)
-and loop_cf (539 s, 174 s). The spec check took 1167 s and the three planted faults 45 s.
+the model (93 corner and mismatch runs, 958 s, at most 13 s each), reg (25 runs, 873 s, the unloaded
+300 us runs the longest at up to 83 s), selftest (414 s), loop (370 s, 97 s for its longest run) and
+load_flag (19 runs, 300 s). The spec check of reckon_rail took 673 s and its three planted faults 35 s,
+and the start-up runs of reckon_rail_late_enable 155 s.
 
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
@@ -76,9 +76,9 @@ Rows of the specification:
 | core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
 | psr_1khz at 10 mA | at least 40 dB | 43.1 dB (46.1 at tt) | tt, slow, fast | extracted core | met |
 | psr_1khz_slow_hot at 10 mA (`signoff/reckon_rail_slow_hot.toml`) | at least 40 dB | 41.6 dB | ss, VIN 1.6 V, 125 C, wcs passives | extracted core | met |
-| startup_time | at most 20 us | 19.94 us (9.9 at tt) | tt, slow, fast | extracted core | met |
-| startup_peak | at most 1.32 V | 1.2008 V | tt, slow, fast | extracted core | met |
-| dc_error, 3 sigma of 30 | within 3% | -1.59% to +1.27% | tt, slow, fast | model on the extracted core | met |
+| startup_time | at most 20 us | 19.64 us (9.5 at tt) | tt, slow, fast | extracted core | met |
+| startup_peak | at most 1.32 V | 1.2163 V | tt, slow, fast | extracted core | met |
+| dc_error, 3 sigma of 30 | within 3% | -1.40% to +0.97% | tt, slow, fast | model on the extracted core | met |
 | noise_agreement | within 25% | +1.24% (+0.97 at tt, +0.07 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
 | bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
@@ -86,7 +86,7 @@ Rows of the specification:
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | none (Icarus) | RTL | met |
 | flow_violations | 0 | 0 | none (stock flow) | routed sequencer | met |
 | flow slack, slow and fast, 5% derate | at least 0 ns | setup 798.5 and 799.3, hold 0.70 and 0.18 | slow, fast | routed sequencer | met |
-| pd_current at 125 C (stretch) | at most 100 nA | 206 nA (71 at tt) | tt, slow, fast | extracted core | stretch, unmet |
+| pd_current at 125 C (stretch) | at most 100 nA | 205 nA (70 at tt) | tt, slow, fast | extracted core | stretch, unmet |
 
 The project's own rows:
 
@@ -97,7 +97,7 @@ The project's own rows:
 | window_disarmed_lo, window_disarmed_hi | at most 0.1 V | 0.33 uV | tt, slow, fast | schematic | met |
 | sink_loop_phase_margin | at least 45 deg | 79.1 deg | tt, slow, fast | schematic | met |
 | deriv_loop_idle (100 uA, 10 mA) | at most -20 dB | -43.2 dB | tt, slow, fast | extracted core | met |
-| loop_op_settled, loop_cf_op_settled, psr_op_settled, gate_transfer_op_settled | at most 1 mV | 0.049 mV | tt, slow, fast | extracted core | met |
+| loop_op_settled, loop_cf_op_settled, psr_op_settled, gate_transfer_op_settled | at most 1 mV | 0.048 mV | tt, slow, fast | extracted core | met |
 | fb_gate_gain at VIN 1.6 V | at least 60 dB | 72.3 dB | tt, slow, fast | extracted core | met |
 | gate_window at VIN 1.6 V | at least 0.45 V | 0.522 V | tt, slow, fast | extracted core | met |
 | enlv_delay | at least 22 us | 23.0 us | tt, slow, fast | schematic | met |
@@ -107,23 +107,25 @@ The project's own rows:
 | deriv_transfer_step | at most 50 | 325 | tt, slow, fast | schematic | unmet, pending |
 | deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
-| device_ratings | at most 0 | 103 at fast, over whenever VIN is 3.3 V (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
-| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1842 to 1.2135 V | tt | extracted core | met |
+| device_ratings | at most 0 | 102 at fast, over whenever VIN is 3.3 V (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1871 to 1.2099 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
-| vout_no_load | at most 1.27 V | 1.2217 V | tt, slow, fast | extracted core | met |
-| vout_no_load_settled | within 1 mV | -0.017 mV | tt, slow, fast | extracted core | met |
+| vout_no_load | at most 1.27 V | 1.2271 V | tt, slow, fast | extracted core | met |
+| vout_no_load_settled | within 1 mV | 0.066 mV | tt, slow, fast | extracted core | met |
 | vin_ramp_peak | at most 1.32 V | 1.888 V (1.654 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1005 mV (990 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | flag_threshold_rise | 70% to 88% of code 100 | 72.1% to 83.6% | tt, slow, fast | schematic | met |
 | flag_threshold_fall | 20% to 85% of code 100 | 63.7% to 74.1% | tt, slow, fast | schematic | met |
 | flag_disarmed, flag_unloaded | at most 0.1 V | 122 nV | tt, slow, fast | schematic | met |
 | flag_rise_mismatch, 3 sigma of 16 | 70% to 88% of code 100 | 72.5% to 85.7% | tt | schematic | met |
-| selftest_device_ratings | at most 0 | 127 at fast (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
+| selftest_device_ratings | at most 0 | 126 at fast (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
-| dc_error_nominal | within 1% | -0.264% | tt, slow, fast | model on the extracted core | met |
+| dc_error_nominal | within 1% | -0.263% | tt, slow, fast | model on the extracted core | met |
+| startup_time_late_enable, current-type load (`signoff/reckon_rail_late_enable.toml`) | at most 20 us | 19.96 us (10.2 at tt) with EN 8 us after the VIN ramp or VIN present from the operating point | tt, slow, fast | extracted core | met |
+| startup_peak_late_enable | at most 1.32 V | 1.2164 V | tt, slow, fast | extracted core | met |
 
 The corner crossings (slow and cold at VIN 3.3 V, fast and hot at 1.6 V, passives against transistors) are
 run outside CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
