@@ -194,13 +194,14 @@ Start-up at slow with EN raised late
    1. An NMOS reset of D1 on EN_N (XMRD1, 0.5 um by 0.6 um), drawn at the end of the first NMOS row,
       with EN_N's gate track beside DB and its spine beside D1: 19.96 to 20.005 us. Falling EN_N coupled
       3.6 fF into DB and 7 fF into D1, and without those two capacitors the worst case read 19.958 us.
+      Halving the time step moved the worst case by 10 ns.
    2. Fix: the same reset with EN_N's track and spine beside VSS. startup_late reads 19.92 to 19.96 us
       at slow (10.2 us at tt, 5.6 us at fast, 17.4 us at ss, 1.6 V, 27 C and 14.0 us at
-      slow_passives_bcs), and the locked start-up bench 19.64 us at slow. Halving the time step moved the
-      worst case by 10 ns. The start-up peak at slow rose from 1.200 to 1.216 V, because D1 now starts
-      from ground and the source side comes on later as VOUT arrives (1.2003 V at tt and 1.2008 V at
-      fast). psr_1khz_slow_hot stays at 41.63 dB (CI run of 8647468; the two crossing corners by
-      `signoff sim` at 2caa339).
+      slow_passives_bcs), and the locked start-up bench 19.64 us at slow. The start-up peak at slow
+      rose from 1.200 to 1.216 V, because D1 now starts from ground and the source side comes on later
+      as VOUT arrives (1.2003 V at tt and 1.2008 V at fast). psr_1khz_slow_hot stays at 41.63 dB (CI run
+      of 8647468; the figures at ss, 1.6 V, 27 C and slow_passives_bcs by `signoff sim` on the circuit
+      of 2caa339).
 
 Line step (attempts)
    Symptom: line_step_deviation reads 1012 mV at slow and 999 mV at tt (extracted core, CI run of
