@@ -189,7 +189,8 @@ Start-up at slow with EN raised late
    the pass device's threshold later. VOUT then rose at its usual 48 mV/us, which the derivative
    amplifier's rising half sets, about 0.2 us behind. Taking Cff's four units out of the extraction gave
    19.89 us. With D1 reset, Cff in or out gave 20.005 and 20.008 us, so its load plays no part once D1
-   starts from ground. Attempts, each with `signoff sim` of startup_late at slow on the extracted core:
+   starts from ground. Attempts, each with `signoff sim` of startup_late at slow on the extracted core
+   (attempt 1 on an uncommitted copy of 6f70ba8 with the change applied, attempt 2 at commit 2caa339):
 
    1. An NMOS reset of D1 on EN_N (XMRD1, 0.5 um by 0.6 um), drawn at the end of the first NMOS row,
       with EN_N's gate track beside DB and its spine beside D1: 19.96 to 20.005 us. Falling EN_N coupled
