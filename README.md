@@ -30,6 +30,8 @@ From the CI run of commit 8647468 on a clean clone with an empty HOME (2026-12-2
 no other job of this session running); the commit that carries this README differs from it only in the
 README, the datasheet, the layout page, the design notes, the plots and the reasons in
 `signoff/pending`. `.ci/run` took 1089 s of wall time, against the specification's aim of 30 minutes.
+The CI run of 838d100 (started 05:33 UTC), which differs from 8647468 only in documents, gave the same
+figures and verdicts in 1094 s.
 `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in
 `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the
 layout fault caught), and `signoff/reckon_rail_slow_hot.toml` and `signoff/reckon_rail_late_enable.toml`
