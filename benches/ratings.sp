@@ -28,12 +28,13 @@ rtick_down tick_down 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* current tolerance 10 pA as in reg, small against the currents of 2 nA and more in the bias latch
-option abstol=1e-11
 
 * start-up from EN with 10 mA, through EN_LV's rise
 alterparam start_load = 10m
 reset
+* current tolerance 10 pA as in reg, small against the currents of 2 nA and more in the bias latch;
+* set after every reset, which restores the default 1 pA
+option abstol=1e-11
 tran 50n 60u 0 50n uic
 wrdata ratings_startup.txt all
 
@@ -41,12 +42,14 @@ wrdata ratings_startup.txt all
 alterparam start_load = 0
 alterparam t_enable = 0.5
 reset
+option abstol=1e-11
 tran 50n 30u 0 50n uic
 wrdata ratings_enable_low.txt all
 
 * EN high, no load
 alterparam t_enable = 5u
 reset
+option abstol=1e-11
 tran 50n 60u 0 50n uic
 wrdata ratings_no_load.txt all
 
@@ -56,6 +59,7 @@ alterparam step_high = 10m
 alterparam t_up = 30u
 alterparam t_down = 38u
 reset
+option abstol=1e-11
 tran 50n 42u 0 50n uic
 wrdata ratings_load_step.txt all
 .endc
