@@ -33,4 +33,8 @@ XMPO GATE P3 VIN VIN sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u 
 XMP1 IB EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 P3 EN_VIN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 N3 EN_N VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* IN_UP to ground while disabled: VOUT falling at the disable edge drags IN_UP below ground through
+* cf, and a restart soon after would find the rising half blind until cf recharged it, so VOUT ran up
+* unchecked. w 2 um returns IN_UP within about 0.1 us after VOUT has fallen; l 0.6 um for vgs up to vin
+XMRUP IN_UP EN_N VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

@@ -428,6 +428,7 @@ DERIV_AMP = [
     ("XMNO", "nmos", 6, 0.5, 1, (1, 1)),
     ("XMND2", "nmos", 4, 1, 1, (1, 2)),
     ("XMNM2", "nmos", 8, 1, 2, (1, 3)),
+    ("XMRUP", "nmos", 2, 0.6, 1, (1, 4)),
     ("XMB", "pmos", 2, 4, 1, (0, 0)),
     ("XMS1", "pmos", 4, 4, 1, (0, 1)),
     ("XMS3", "pmos", 2, 4, 1, (0, 2)),
@@ -448,10 +449,11 @@ DERIV_AMP_SPINES = ["IN_DN", "VSS", "N3", "SN", "NB", "EN_N", "GATE", "EN_VIN", 
 
 
 # each row's tracks (from the rung up below the devices, from the devices up above them): an input
-# (IN_DN, IN_UP) runs outermost with its region's supply beside it, away from the diode nodes N3 and P3
+# (IN_DN, IN_UP) runs outermost with its region's supply or the static EN_N beside it, away from the
+# diode nodes N3 and P3
 DERIV_AMP_TRACKS = {
     ("n", 0): (["IN_DN", "VSS", "NB", "N3"], ["NB", "EN_N"]),
-    ("n", 1): (["IN_UP", "VSS", "SN", "N3", "GATE", "P3"], ["N3", "VSS", "IN_UP"]),
+    ("n", 1): (["IN_UP", "VSS", "SN", "N3", "GATE", "P3"], ["N3", "VSS", "EN_N", "IN_UP"]),
     ("p", 0): (["IN_UP", "VIN", "IB", "NB", "P3"], ["IB", "EN_VIN"]),
     ("p", 1): (["IN_DN", "VIN", "N3", "SP", "P3", "GATE"], ["P3", "VIN", "IN_DN"]),
 }
