@@ -6,8 +6,11 @@ set num_threads=1
 * VIN ramps up in 2 us and EN rises at 5 us, as on a board, and every node's voltage at 99.9 us
 * becomes a nodeset of the operating point below. The maximum step and the current tolerance are those
 * of reg; 10 pA is small against the EN_LV delay latch's currents of 2 nA and more, and the reloaded
-* circuit keeps 1 pA.
+* circuit keeps 1 pA. VREF hangs on 10 kohm, so 0.1 nA of numerical noise in the reference buffer's
+* gate current is already the default voltage tolerance of 1 uV there, and at fast the step fell to
+* nothing on VREF as the latch tripped; 10 uV is held only here, the operating point below has 1 uV.
 option abstol=1e-11
+option vntol=1e-5
 stop when time = 99.9u
 tran 20n 100u uic
 wrnodev settled.ns
@@ -57,7 +60,19 @@ echo .include settled_circuit.sp >> settled_deck.sp
 echo .end >> settled_deck.sp
 source settled_deck.sp
 
+* the shunt can itself stop newton iteration from the nodesets (at fast and 1 mA), so a point that does
+* not regulate is sought once more without it; the rows on op_settled_mv hold either point to the transient
 op
+if abs(v(vout) - 1.2) > 0.06
+  echo settle: operating point with the shunt not regulating and sought again without it
+  echo "* reckon-rail at its settled operating point, without the shunt" > settled_deck_plain.sp
+  echo ".temp $temp" >> settled_deck_plain.sp
+  echo .include settled.ns >> settled_deck_plain.sp
+  echo .include settled_circuit.sp >> settled_deck_plain.sp
+  echo .end >> settled_deck_plain.sp
+  source settled_deck_plain.sp
+  op
+end
 let vout_op_v = v(vout)
 let gate_op_v = v(xdut.gate)
 print vout_op_v gate_op_v
