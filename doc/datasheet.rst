@@ -52,7 +52,7 @@ which the sequencer drives or reads.
 Electrical characteristics
 --------------------------
 
-From the CI run of commit 8647468 on a clean clone (2026-12-26, started 05:11 UTC). Corners: tt
+From the CI run of commit 4d0f5a6 on a clean clone (2026-12-26, started 10:09 UTC). Corners: tt
 (VIN 2.5 V, 27 C), slow (ss, VIN 1.6 V, -40 C, resistors and capacitors wcs) and fast (ff, VIN 3.3 V,
 125 C, bcs). A figure is the worst over the corners listed unless the row says otherwise. The model
 rows come from the project's Python model fed by operating-point, .ac and .noise runs of the blocks at
@@ -63,22 +63,24 @@ block's own run gives there.
 parameter                                   limit            value                   corners    source
 =========================================== ================ ======================= ========== ===============
 output voltage, 100 uA and 10 mA            1.164 to 1.236 V 1.1969 to 1.1989 V      all        extracted core
-DC error, 3 sigma of 30 mismatch samples    within 3%        -1.40% to +0.97%        all        model
-output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1871 to 1.2099 V      tt         extracted core
+DC error, 3 sigma of 30 mismatch samples    within 3%        -1.58% to +1.19%        all        model
+output at 10 mA, 3 sigma of 16 samples      1.164 to 1.236 V 1.1850 to 1.2124 V      tt         extracted core
 ground current at 10 mA                     at most 6 uA     4.66 uA                 tt         extracted core
 undershoot, 100 uA to 10 mA in 100 ns       at most 120 mV   328 mV (277 at tt)      all        extracted core
 overshoot, 10 mA to 100 uA in 100 ns        at most 120 mV   207 mV (162 at tt)      all        extracted core
-line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.146%                  all        extracted core
+line, VIN 1.6 V against 3.3 V at 10 mA      within 1%        0.143%                  all        extracted core
 loop phase margin, 100 uA to 10 mA          at least 45 deg  72.7 deg                all        extracted core
 supply rejection at 1 kHz, 10 mA            at least 40 dB   43.1 dB (46.1 at tt)    all        extracted core
 supply rejection at 1 kHz, 10 mA, hot       at least 40 dB   41.6 dB                 slow hot   extracted core
 output noise, 100 Hz to 100 kHz, 10 mA      none             156 uV rms (142 at tt)  all        extracted core
-noise model against the transistors         within 25%       +0.07% to +1.24%        all        model
-start-up from EN to 90%, 10 mA              at most 20 us    19.64 us (9.5 at tt)    all        extracted core
+noise model against the transistors         within 25%       +0.08% to +1.24%        all        model
+start-up from EN to 90%, 10 mA              at most 20 us    19.49 us (9.3 at tt)    all        extracted core
 start-up peak                               at most 1.32 V   1.2163 V                all        extracted core
-start-up, EN late or VIN present, 10 mA     at most 20 us    19.96 us (10.2 at tt)   all        extracted core
+start-up, EN late or VIN present, 10 mA     at most 20 us    19.81 us (9.9 at tt)    all        extracted core
 start-up peak, EN late or VIN present       at most 1.32 V   1.2164 V                all        extracted core
-unloaded output, 60 us to 300 us            at most 1.27 V   1.2271 V                all        extracted core
+restart, EN low for 0.5 to 2 us, 10 mA      at most 20 us    16.44 us (8.2 at tt)    all        extracted core
+restart peak                                at most 1.32 V   1.2275 V                all        extracted core
+unloaded output, 60 us to 300 us            at most 1.27 V   1.2326 V                all        extracted core
 power-down input current, 125 C (stretch)   at most 100 nA   205 nA (70 at tt)       all        extracted core
 =========================================== ================ ======================= ========== ===============
 
@@ -87,11 +89,16 @@ corner of its own configuration (signoff/reckon_rail_slow_hot.toml), where the p
 voltage across it and the loop gain at 1 kHz is lowest. A 0.5 pF capacitor from VIN into the error
 amplifier's reference-side diode supplies part of the Miller current that lets the gate follow VIN.
 That diode is held at ground while EN is low, so the charge that the capacitor couples in from a VIN
-ramp cannot turn the source side on at the enable edge and slow the start-up.
+ramp cannot turn the source side on at the enable edge and slow the start-up. The derivative
+amplifier's rising-edge input is held at ground while EN is low as well, because the output's fall at
+the disable edge drags it below ground through Cf, and a restart would otherwise find that half off
+while VOUT rises.
 
 The late-enable rows start into a current-type 10 mA load with EN raised 8 us after a 2 us VIN ramp, and
 with VIN present from the operating point, which ngspice reaches only through its own transient ramp of
-the sources (signoff/reckon_rail_late_enable.toml). The slowest case is at slow, 41 ns inside the limit.
+the sources (signoff/reckon_rail_late_enable.toml). The slowest case is at slow, 190 ns inside the limit.
+The restart rows run the part at 10 mA, lower EN through 1 kOhm with 50 ns edges for 0.5, 1 or 2 us and
+raise it again, into 120 Ohm and into the current-type load, in the same configuration.
 
 The output noise is that of a .noise run of the closed loop (ref_buffer, the extracted core, the pass
 device, the divider and the output capacitor at 10 mA, with the bias currents of the bias block's run at
@@ -109,14 +116,17 @@ and VIN must not step faster than the regulator's line rejection allows.
 
 With VIN at 3.3 V, at any process and temperature, about a hundred devices exceed (102 at fast) the
 kit's ratings over start-up, the load edges and both unloaded states, and 126 do through the self-test
-at fast. The worst is the derivative amplifier's power-down switch XMNO, an NMOS of 0.5 um whose gate
+at fast. The worst is the derivative amplifier's sinking output XMNO, an NMOS of 0.5 um whose gate
 sits 3.305 V below its drain, 305 mV past the kit's 3.0 V limit for short gates. Next is the derivative
-amplifier's falling-edge input, carried 140 mV above VIN by Cf at start-up and with no load; the rest
-are excursions of 1 to 61 mV for nanoseconds to microseconds at the enable and load edges, the largest
-on the bias block's leg XMLDA at the enable edge. No device exceeds its rating
+amplifier's falling-edge input, carried 149 mV above VIN by Cf at start-up and with no load; the rest
+are excursions of 1 to 65 mV for nanoseconds to microseconds at the enable and load edges, the largest
+on the derivative amplifier's current source XMS1, whose gate the enable edge carries 60 mV above
+VIN, and on the bias block's leg XMLDA. No device exceeds its rating
 at tt (VIN 2.5 V) or slow (VIN 1.6 V). The count is listed as open until the derivative amplifier is
 redesigned (design notes, 'Devices over their rating at fast' and 'Short hv gates with VIN on the
-drain').
+drain'). The rating check does not yet contain a disable edge while the part runs. At fast that edge
+drags the rising-edge input to -0.20 V through Cf, so three devices on it hold up to 3.505 V from gate
+to drain for at most 0.24 us; this is listed as open too.
 
 The plots below are generated by doc/plots.py (make plots) from the run folders of the same CI run.
 
@@ -187,6 +197,10 @@ Integration
 - Hold EN low while VIN ramps, and raise it once VIN is within its range. The start-up rows cover EN
   raised 3 us and 8 us after a 2 us VIN ramp and with VIN present from the operating point. EN low pulls
   VOUT to ground, resets the self-test and leaves the load unsupplied.
+- Keep EN low for at least 0.5 us before raising it again. The restart rows cover 0.5, 1 and 2 us, and
+  0.1 us restarted within the limits at tt, slow and fast (signoff sim of restart on the circuit of
+  4d0f5a6). A pulse that only dips EN (50 ns edges, no time spent low) leaves VOUT part way down, and
+  the output then rose to 1.70 V at fast, 1.63 V at tt and 1.48 V at slow; this is listed as open.
 - No external capacitor is needed on VOUT. Additional capacitance on VOUT lowers the output pole and has
   not been simulated.
 - Regulation is specified from 100 uA; keep at least that load while EN is high. With no load the output

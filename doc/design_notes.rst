@@ -129,6 +129,35 @@ Edge response sensitive to the solver path (open)
    relay limit cycle during the edge and the result depends on the time steps taken. Next: the
    low-impedance input stage named in the attempts above, which removes the dead-zone relay.
 
+Restart after a short EN low
+   Symptom: with the part running at 10 mA at slow, EN low for 0.5, 1 and 2 us and then high again
+   gave peaks of 1.391, 1.356 and 1.301 V into the current-type load and 1.361, 1.338 and 1.297 V into
+   120 Ohm, against 1.32 V (rows startup_time_restart and startup_peak_restart, extracted core,
+   `signoff sim` of restart at 0a5f2bc). Cause, from node probes of the 0.5 us case (ngspice on copies of
+   the run folder): VOUT falls from 1.2 V to 0 V within 0.2 us of the
+   disable edge, and Cf drags IN_UP to -0.51 V. After EN rises only XMS1's 200 nA and Cf recharge it, so
+   the rising half, which holds VOUT's slope to about 48 mV/us at slow, stays off while VOUT rises at
+   about 330 mV/us. The reference buffer overshoots on every enable (0.76 V at the first start, 1.01 V
+   at the restart). At the restart the overshoot arrives while VOUT is near 1.2 V, FB stays below
+   VREF_BUF, D1 rightly stays near 0 V, and VOUT runs on. With error_amp's D1 reset XMRD1 taken out of
+   the extracted netlist the 0.5 us restart still peaked at 1.333 V, so D1's state alone could not meet
+   the row.
+   Fix (da4059f): XMRUP, 2 um by 0.6 um on EN_N, holds IN_UP at ground while EN is low, as XMN2 holds
+   N3. IN_UP dips to -0.10 V at the disable edge and is back at 0 V within 0.1 us. The restart then
+   takes 13.3 to 16.4 us at slow (6.1 to 8.2 us at tt, 3.6 to 4.9 us at fast) and peaks at 1.2275 V
+   (CI run of 4d0f5a6), and the first start-up became faster at slow (19.49 against 19.64 us, late
+   enable 19.81 against 19.96 us), for a reason not isolated. In the same run the 3-sigma figures of
+   dc_error and vout_mismatch moved (-1.58% to +1.19% and 1.1850 to 1.2124 V, against -1.40% to +0.97%
+   and 1.1871 to 1.2099 V) while the nominal ones did not, as expected when the extraction numbers the
+   core's devices afresh, which moves every mismatch draw; the unloaded output's peak at tt rose from
+   1.2271 to 1.2326 V against 1.27 V. EN low for 0.1 us restarts within the limit at tt, slow and fast
+   (`signoff sim` of restart with low_us = 0.1). Two cases stay open
+   (signoff/pending, design review F6). An EN pulse with no time spent low (50 ns edges through 1 kOhm)
+   overshoots to 1.70 V at fast, 1.63 V at tt and 1.48 V at slow, against 2.03, 1.92 and 1.34 V without
+   XMRUP: VOUT has fallen only part way when EN returns, IN_DN is still dragged low and the reference
+   buffer overshoots again. The disable edge, which no rating bench contains, puts XMRUP, XMNM2 and
+   XMS1 at 3.505 V from gate to drain at fast for up to 0.24 us (3.97 V for up to 1.16 us before).
+
 Error amplifier
 ---------------
 
@@ -656,6 +685,27 @@ Rating check stopped at fast
    oscillation; the bench then ran at every corner (CI run of 68c314a). Which of the two cleared the
    stop was not isolated.
 
+Rating check without its current tolerance
+   Symptom: with XMRUP in the core, the ratings bench's no-load run at fast stopped with "timestep too
+   small" on vref at 28.56 us as the EN_LV delay latch tripped. Cause: the bench set abstol to 10 pA
+   before its first reset, and ngspice's reset restores the default 1 pA, so none of its four runs had
+   the tolerance of reg; the fix recorded above under 'Rating check stopped at fast' never took effect.
+   The no-load run alone stopped at the same time without the option and ran through with it. Fix
+   (3bfccea): the option follows every reset. On the circuit of 0a5f2bc the count at fast stayed 102.
+
+Settling transient stopped at fast
+   Symptom: in the CI run of da4059f, psr at fast stopped with "timestep too small" on VREF at 28.59 us
+   as the EN_LV latch tripped, and loop at fast and 1 mA settled but its operating point from the
+   nodesets fell to ngspice's transient fallback at VOUT 72 mV. Cause: not isolated beyond its place.
+   VREF hangs on 10 kOhm, so a current error of 0.1 nA there is already the default voltage tolerance of
+   1 uV, and the stop went away with any of vntol 10 uV, abstol 100 pA, a 10 ns step, trapezoidal
+   integration or 10 fF on VREF (the first 29 us of the deck, rerun outside signoff). The operating point
+   converged directly from the same nodesets without the 0.1 pS shunt. Fix (4d0f5a6): the settling transient alone runs at 10 uV, and an
+   operating point that does not regulate is sought once more without the shunt, still held to the
+   settled transient by the op_settled rows. The figures of loop, loop_cf, psr and gate_transfer did not
+   move, and no run of the CI run of 4d0f5a6 or of make crossings at that commit needed the second
+   operating point.
+
 Devices over their rating at fast (attempts)
    Symptom: device_ratings read 97 at fast (1 at tt, 0 at slow) on the extracted core, CI run of
    1b82b0c. Cause: three groups. The leaker's XMSL1 at 5.39 V (see Bias). deriv_amp's falling-edge
@@ -742,6 +792,8 @@ Mismatch sample stopped at a crossing
    few microseconds after the load edge. In make crossings at 2caa339, with error_amp's D1 reset and so
    another device order, all 16 samples ran at every crossing and the row is met (1.1858 V to 1.2109 V
    at 3 sigma), so it is no longer listed. The trap may come back with the next change of the netlist.
+   In make crossings at 4d0f5a6, with deriv_amp's IN_UP reset and again another device order, all 16
+   samples ran at every crossing (1.1838 V to 1.2134 V at 3 sigma).
 
 Layout
 ------

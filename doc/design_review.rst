@@ -580,3 +580,9 @@ derivative amplifier's next revision, which is not built yet. No requirement was
      - may block startup_peak
      - whole circuit peaks at 1.216 V; EN_N beside VSS
      - startup_late; startup
+   * - F6
+     - IN_UP reset: zero-length EN pulses overshoot more at slow (1.48 against 1.34 V); the unchecked
+       disable edge reaches 3.505 V gate to drain at fast.
+     - blocks startup_peak for such pulses
+     - none; EN low at least 0.5 us
+     - restart; pending

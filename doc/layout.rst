@@ -16,7 +16,7 @@ Floorplan
 
 The core is 241.1 um by 177.5 um (42,795 um2, the figure that sign-off reports as
 ldo_core.area_um2). As layout/ldo_core.py prints them, error_amp (148.8 um by 86.6 um) sits on
-the left and deriv_amp (85.8 um by 66.4 um) on its right. A band of Metal4 bus lines, one for each
+the left and deriv_amp (85.8 um by 67.1 um) on its right. A band of Metal4 bus lines, one for each
 net that leaves a block, runs above both, and the four capacitors (236.1 um by 68.0 um together) sit
 above the bus, Cff leftmost. error_amp's diode node D1, which Cff drives, has the lowest bus line,
 beside VSS and away from GATE, FB and the derivative amplifier's inputs.
@@ -109,19 +109,21 @@ column). Each device is one PCell with its own fingers, its region follows from 
 nets and its routing come from the schematic and the same track and spine scheme, local to that
 block. The table's sizes are checked against cells/deriv_amp.spice, and the build stops on any
 device that differs or is missing. A new deriv_amp therefore needs only a new table.
+Each input runs as the outermost track of its rows, beside its region's supply. In the second NMOS row
+the gate track of the IN_UP reset XMRUP lies between VSS and IN_UP; EN_N is static while the part runs.
 
 Verification
 ------------
 
-The figures below are from the extracted layout (Magic, capacitance only) in the CI run of 8647468
+The figures below are from the extracted layout (Magic, capacitance only) in the CI run of 4d0f5a6
 (`signoff run signoff/reckon_rail_core.toml`), unless a line says otherwise.
 
 ============================= ================================================================
 check                         result
 ============================= ================================================================
 DRC (kit deck, one thread)    no violation
-LVS                           56 devices and 11 ports match
-extraction                    1820 fF of wiring capacitance in all, of which 200 fF is on GATE
+LVS                           57 devices and 11 ports match
+extraction                    1830 fF of wiring capacitance in all, of which 200 fF is on GATE
 core_phase_margin             see the table below
 ============================= ================================================================
 
@@ -137,7 +139,7 @@ fast    94.67 deg      75.93 deg
 ======= ============== ==============
 
 At tt the schematic gives 93.42 and 72.85 degrees (`signoff sim signoff/reckon_rail_core.toml loop
---corner tt --schematic` on 8647468), so the extracted wiring moves the margin by 0.14 degree or less. The schematics
+--corner tt --schematic` on 4d0f5a6), so the extracted wiring moves the margin by 0.14 degree or less. The schematics
 of error_amp and ldo_core no longer carry their estimated wire capacitors, which the extraction
 replaces.
 

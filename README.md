@@ -26,12 +26,11 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 
 ## Results
 
-From the CI run of commit 8647468 on a clean clone with an empty HOME (2026-12-26, started 05:11 UTC,
+From the CI run of commit 4d0f5a6 on a clean clone with an empty HOME (2026-12-26, started 10:09 UTC,
 no other job of this session running); the commit that carries this README differs from it only in the
-README, the datasheet, the layout page, the design notes, the plots and the reasons in
-`signoff/pending`. `.ci/run` took 1089 s of wall time, against the specification's aim of 30 minutes.
-The CI run of 838d100 (started 05:33 UTC), which differs from 8647468 only in documents, gave the same
-figures and verdicts in 1094 s.
+README, the datasheet, the layout page, the design notes, the design review, the corner crossings page,
+the plots and the reasons in `signoff/pending`. `.ci/run` took 1468 s of wall time, against the
+specification's aim of 30 minutes.
 `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in
 `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the
 layout fault caught), and `signoff/reckon_rail_slow_hot.toml` and `signoff/reckon_rail_late_enable.toml`
@@ -39,11 +38,9 @@ gave SIGNOFF PASS. The three planted faults of reckon_rail were caught: the feed
 tap (vout_typ), an error-amplifier input finger at another width (the model's dc_error_nominal) and PASS
 written from the last window only (logic_failures).
 
-The slowest benches in that run, by the wall time of their runs added up (signoff runs eight at once):
-the model (93 corner and mismatch runs, 958 s, at most 13 s each), reg (25 runs, 873 s, the unloaded
-300 us runs the longest at up to 83 s), selftest (414 s), loop (370 s, 97 s for its longest run) and
-load_flag (19 runs, 300 s). The spec check of reckon_rail took 673 s and its three planted faults 35 s,
-and the start-up runs of reckon_rail_late_enable 155 s.
+In that run the spec check of reckon_rail took 973 s of wall time (signoff runs eight simulations at
+once) and its three planted faults 41 s; the spec check of reckon_rail_late_enable, whose 27 start-up
+and restart runs each last 82 us or less of simulated time, took 274 s.
 
 The whole-circuit benches simulate ldo_core (error_amp, deriv_amp and both Cf) extracted from its drawn
 layout with wire capacitance, and every other block from its schematic. The block benches refbuf, window,
@@ -73,15 +70,15 @@ Rows of the specification:
 | ground_current at 10 mA | at most 6 uA | 4.66 uA | tt | extracted core | met |
 | undershoot | at most 120 mV | 328 mV (277 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | overshoot | at most 120 mV | 207 mV (162 at tt) | tt, slow, fast | extracted core | unmet, pending |
-| line_min_input | within 1% | 0.146% | tt, slow, fast | extracted core | met |
+| line_min_input | within 1% | 0.143% | tt, slow, fast | extracted core | met |
 | phase_margin (100 uA, 1 mA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
 | core_phase_margin (100 uA, 10 mA) | at least 45 deg | 72.7 deg | tt, slow, fast | extracted core | met |
 | psr_1khz at 10 mA | at least 40 dB | 43.1 dB (46.1 at tt) | tt, slow, fast | extracted core | met |
 | psr_1khz_slow_hot at 10 mA (`signoff/reckon_rail_slow_hot.toml`) | at least 40 dB | 41.6 dB | ss, VIN 1.6 V, 125 C, wcs passives | extracted core | met |
-| startup_time | at most 20 us | 19.64 us (9.5 at tt) | tt, slow, fast | extracted core | met |
+| startup_time | at most 20 us | 19.49 us (9.3 at tt) | tt, slow, fast | extracted core | met |
 | startup_peak | at most 1.32 V | 1.2163 V | tt, slow, fast | extracted core | met |
-| dc_error, 3 sigma of 30 | within 3% | -1.40% to +0.97% | tt, slow, fast | model on the extracted core | met |
-| noise_agreement | within 25% | +1.24% (+0.97 at tt, +0.07 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
+| dc_error, 3 sigma of 30 | within 3% | -1.58% to +1.19% | tt, slow, fast | model on the extracted core | met |
+| noise_agreement | within 25% | +1.24% (+0.97 at tt, +0.08 at fast) | tt, slow, fast | model's own loop against the closed loop's .noise | met |
 | refbuf_phase_margin | at least 45 deg | 60.6 deg | tt, slow, fast | schematic | met |
 | bias_startup | at most 10 us | 1.02 us | tt, slow, fast | schematic | met |
 | selftest_pass | 1 | 1 | tt, slow, fast | extracted core, sequencer in Icarus | met |
@@ -110,12 +107,12 @@ The project's own rows:
 | deriv_idle_gm | at most 25 uS | 0.059 uS | tt, slow, fast | schematic | met |
 | deriv_idle_gate_current | within 10 nA | 1.77 nA | tt, slow, fast | schematic | met |
 | device_ratings | at most 0 | 102 at fast, over whenever VIN is 3.3 V (0 at tt, VIN 2.5 V, and slow, VIN 1.6 V) | tt, slow, fast | extracted core | unmet, pending |
-| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1871 to 1.2099 V | tt | extracted core | met |
+| vout_mismatch at 10 mA, 3 sigma of 16 | 1.164 to 1.236 V | 1.1850 to 1.2124 V | tt | extracted core | met |
 | deriv_idle_mismatch, 3 sigma of 16 | within 50 nA | 0.0013 nA | tt | schematic | met |
 | window_lo_mismatch, window_hi_mismatch, 3 sigma of 16 | within 1.2% | -0.60%, -0.65% | tt | schematic | met |
 | offset_pair_mismatch, 3 sigma of 16 | within 13 mV | -9.46 mV | tt | schematic | met |
-| vout_no_load | at most 1.27 V | 1.2271 V | tt, slow, fast | extracted core | met |
-| vout_no_load_settled | within 1 mV | 0.066 mV | tt, slow, fast | extracted core | met |
+| vout_no_load | at most 1.27 V | 1.2326 V | tt, slow, fast | extracted core | met |
+| vout_no_load_settled | within 1 mV | 0.197 mV | tt, slow, fast | extracted core | met |
 | vin_ramp_peak | at most 1.32 V | 1.888 V (1.654 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | line_step_deviation (100 uA, 10 mA) | at most 120 mV | 1005 mV (990 at tt) | tt, slow, fast | extracted core | unmet, pending |
 | flag_threshold_rise | 70% to 88% of code 100 | 72.1% to 83.6% | tt, slow, fast | schematic | met |
@@ -126,8 +123,10 @@ The project's own rows:
 | selftest_dead_sink | PASS 0 | 0 | tt, slow, fast | extracted core | met |
 | selftest_open_tail | PASS 0 | 1 at tt and slow (0 at fast) | tt, slow, fast | extracted core | unmet, a listed miss in pending |
 | dc_error_nominal | within 1% | -0.263% | tt, slow, fast | model on the extracted core | met |
-| startup_time_late_enable, current-type load (`signoff/reckon_rail_late_enable.toml`) | at most 20 us | 19.96 us (10.2 at tt) with EN 8 us after the VIN ramp or VIN present from the operating point | tt, slow, fast | extracted core | met |
+| startup_time_late_enable, current-type load (`signoff/reckon_rail_late_enable.toml`) | at most 20 us | 19.81 us (9.9 at tt) with EN 8 us after the VIN ramp or VIN present from the operating point | tt, slow, fast | extracted core | met |
 | startup_peak_late_enable | at most 1.32 V | 1.2164 V | tt, slow, fast | extracted core | met |
+| startup_time_restart, EN low for 0.5, 1 and 2 us at 10 mA, 120 Ohm and current-type load | at most 20 us | 16.44 us (8.2 at tt) | tt, slow, fast | extracted core | met |
+| startup_peak_restart | at most 1.32 V | 1.2275 V | tt, slow, fast | extracted core | met |
 
 The corner crossings (slow and cold at VIN 3.3 V, fast and hot at 1.6 V, passives against transistors) are
 run outside CI by `make crossings`, and their results, failures too, are in the Corner crossings page of the docs. The datasheet's plots are made
