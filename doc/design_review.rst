@@ -583,6 +583,6 @@ derivative amplifier's next revision, which is not built yet. No requirement was
    * - F6
      - IN_UP reset: zero-length EN pulses overshoot more at slow (1.48 against 1.34 V); the unchecked
        disable edge reaches 3.505 V gate to drain at fast.
-     - blocks startup_peak for such pulses
+     - blocks startup_peak
      - none; EN low at least 0.5 us
-     - restart; pending
+     - restart; no bench yet for either case
