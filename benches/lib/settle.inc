@@ -6,9 +6,9 @@ set num_threads=1
 * VIN ramps up in 2 us and EN rises at 5 us, as on a board, and every node's voltage at 99.9 us
 * becomes a nodeset of the operating point below. The maximum step and the current tolerance are those
 * of reg; 10 pA is small against the EN_LV delay latch's currents of 2 nA and more, and the reloaded
-* circuit keeps 1 pA. VREF hangs on 10 kohm, so 0.1 nA of numerical noise in the reference buffer's
-* gate current is already the default voltage tolerance of 1 uV there, and at fast the step fell to
-* nothing on VREF as the latch tripped; 10 uV is held only here, the operating point below has 1 uV.
+* circuit keeps 1 pA. At fast the step fell to nothing on VREF as the latch tripped; VREF hangs on
+* 10 kohm, where a current error of 0.1 nA is already the default voltage tolerance of 1 uV, and with
+* 10 uV the run went through. 10 uV is held only here, the operating point below has 1 uV.
 option abstol=1e-11
 option vntol=1e-5
 stop when time = 99.9u

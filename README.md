@@ -29,7 +29,7 @@ and Cf. The divider netlist is typed out by `cells/gen_divider.py`.
 From the CI run of commit 4d0f5a6 on a clean clone with an empty HOME (2026-12-26, started 10:09 UTC,
 no other job of this session running); the commit that carries this README differs from it only in the
 README, the datasheet, the layout page, the design notes, the design review, the corner crossings page,
-the plots and the reasons in `signoff/pending`. `.ci/run` took 1468 s of wall time, against the
+the plots, the reasons in `signoff/pending` and a comment in `benches/lib/settle.inc`. `.ci/run` took 1468 s of wall time, against the
 specification's aim of 30 minutes.
 `signoff run signoff/reckon_rail.toml` gave SIGNOFF OPEN, with every failed row listed in
 `signoff/pending`, `signoff/reckon_rail_core.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the
